@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# settle.py
+# Settling errors of the int1_settle run
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from measure import MeasureError, settle_error_pct, worst
+
+# ngspice prints measures as "end_p3 = 2.4e-01" and may add "at= 1.2e-06" or more.
+MEASURE = re.compile(r"^\s*(end|ref)_(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def read_pairs(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {"end": {}, "ref": {}}
+    for line in path.read_text(errors="replace").splitlines():
+        match = MEASURE.match(line)
+        if not match:
+            continue
+        kind, tag, text = match[1].lower(), match[2].lower(), match[3]
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{kind}_{tag} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{kind}_{tag} = {text} is not finite")
+        # ngspice repeats every measure when the analysis runs twice
+        if tag in found[kind] and found[kind][tag] != value:
+            raise MeasureError(f"{kind}_{tag} is printed twice with different values")
+        found[kind][tag] = value
+
+    unpaired = sorted(set(found["end"]) ^ set(found["ref"]))
+    if unpaired:
+        raise MeasureError(f"no end_/ref_ pair for {', '.join(unpaired)}")
+    if not found["end"]:
+        raise MeasureError(f"{path} holds no end_/ref_ pair")
+    return {tag: (found["end"][tag], found["ref"][tag]) for tag in sorted(found["end"])}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    errors = {tag: settle_error_pct(end, ref) for tag, (end, ref) in read_pairs(Path(folder) / "run.log").items()}
+    print(f"error_pct = {worst(errors.values()):.6g}")
+    for tag, error in errors.items():
+        print(f"error_pct_{tag} = {error:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst
+.. Review findings of the plan and their status
+.. ------------------------------------------------------------------------------
+
+=====================================
+lilac-delta: design review findings
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit design, by reviewers who had only the
+specification and the plan, and again later on concrete cases. Each finding
+below was shown with a failing case. The table gives the case, its severity,
+the fix or the reason for none, and the test or run that covers it, with its
+status in this revision.
+
+Severity is one of: *blocks* (a binding row or the specification cannot be
+met as planned), *row* (one row fails as planned) or *margin* (a budget loses
+its margin).
+
+2. First review (R1 to R10)
+===========================
+
+The table below lists the findings of the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - SVMA outputs return to VCM while off, so an uncrossed Cff1 adds -c1 y1
+       to the sum; the loop has poles at abs(z) = 1.41 and diverges.
+     - blocks
+     - Cff1 is cross-coupled in ``ffsum``; the budget uses the circuit's signs.
+     - ``ffsum`` bench and its own rows (``ffsum_weight_u``, ``ffsum_ratio_y1``,
+       ``ffsum_ratio_y2``); ``modulator_dc`` at -0.5, 0 and +0.5 FS;
+       ``tests/test_budget.py``.
+     - STATUS_R1
+   * - R2
+     - Rows that need an extracted layout pass on a schematic in kind models,
+       and the wiring between ``svma1`` and ``int1_sc`` is never checked.
+     - blocks
+     - ``int1_layout`` (no colon) stays in ``signoff/pending`` until the first
+       integrator is drawn; every matched ``cap_cmim`` sets ``mm_ok=1``.
+     - Pending list of this revision.
+     - open, listed
+   * - R3
+     - Settling budgeted for a single pole at typical; at slow_hot with 45 deg
+       of PM slewing and settling need 2.55 us against 1.8 us.
+     - blocks
+     - Targets at slow_hot: loop unity-gain frequency of at least 1 MHz and PM
+       of at least 65 deg; SVMA1 share raised to 10 uA.
+     - ``int1_settle`` and ``svma1_loop`` at slow_hot.
+     - STATUS_R3
+   * - R4
+     - Against the ideal step the settling row needs 68 dB of gain.
+     - row
+     - The error is taken against the same netlist with a tenfold P2, over
+       the 0.24 V output step, as an absolute value.
+     - ``int1_settle``; ``tests/test_measure.py``.
+     - STATUS_R4
+   * - R5
+     - A uniform +-0.05 % settling error each cycle costs about 6 dB of SNDR.
+     - row
+     - The model applies the measured settling error as a table; only its
+       varying part is noise.
+     - ``model/budget.py`` case; ``int1_settle`` over steps of +-0.3, +-0.9
+       and +-1.2 V.
+     - STATUS_R5
+   * - R6
+     - An exact tie at zero input can stall the loop, and an unresolved latch
+       could drive both references or neither.
+     - blocks
+     - SR latch preset while disabled; first strobe after EN masked; each
+       side's DAC switches driven from one latch output and its inverse.
+     - ``modulator_dc`` at 0 FS from the supply ramp and with EN toggled,
+       printing ``undecided``.
+     - STATUS_R6
+   * - R7
+     - An SVMA in its on state has no DC operating point of its own.
+     - row
+     - Bench-side kit resistors (RC of at least 10 us) or transient
+       measurement; operating point against transient within 5 mV.
+     - ``svma1_gain``, ``svma1_loop``, ``svma2_loop`` print ``op_diff_mv``.
+     - STATUS_R7
+   * - R8
+     - SVMA1's folded thermal noise holds only with a mirror ratio near 1.
+     - margin
+     - The budget computes the entry from kb, beta, CL_eff and Cp; kb is kept
+       at or below 1.5.
+     - ``model/budget.py``; ``.noise`` of SVMA1 against the budget (with the
+       model, not yet built).
+     - STATUS_R8
+   * - R9
+     - The 64-bit triangle-weighted mean has a residue of up to 0.006 FS
+       that depends on the start, over the 0.01 FS agreement limit between
+       two starts.
+     - margin
+     - 0.006 FS line in the DC budget; the model starts from the same reset.
+     - ``model/budget.py`` residue case; agreement bench (not yet built).
+     - STATUS_R9
+   * - R10
+     - CI time left out fault reruns and the serial agreement runs.
+     - margin
+     - Whole-modulator run held to 3 min of CPU; no fault aimed at the DC
+       rows.
+     - CPU time of ``modulator_dc`` at typical and slow_cold, and of one CI
+       run, in the datasheet's records.
+     - STATUS_R10
+
+3. Second review (C1, C2)
+=========================
+
+The second review worked further cases through the plan by reading alone.
+Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - A sinc3 by 32 has a DC gain of 32768. With EN low the latch holds
+       DOUT at 1, and an all-ones bitstream makes a 16-bit output wrap to
+       -32768, the opposite rail.
+     - blocks
+     - At least 17 bits through the last comb, and ``dout`` saturated at
+       +32767.
+     - Decimator bench with constant-1 and constant-0 bitstreams expecting
+       +32767 and -32768 (the decimator is not built yet; the rule stands in
+       its pending entry).
+     - not built yet, listed
+   * - C2
+     - Settling and DC errors are signed, but their rows have only an upper
+       limit, so an incomplete rise or a low mean passes.
+     - blocks
+     - ``error_pct`` and ``error_fs`` are absolute values, ``error_pct``
+       relative to the 0.24 V output step.
+     - ``tests/test_measure.py`` with errors of either sign.
+     - fixed
