@@ -15,7 +15,7 @@ setup:
 # ---------------------------------------------------------------- main run
 # The whole modulator on transistors at typical, +0.5 FS, printing its bitstream mean.
 run: setup
-	signoff sim signoff/modulator.toml modulator_dc --corner typical
+	signoff sim signoff/modulator.toml modulator_dc --corner typical --samples 0 --at vin_fs=0.5 --at en_toggle=0 --out build/run
 
 budget: setup
 	$(PYTHON) -m model.budget
@@ -42,7 +42,8 @@ signoff:
 cputime:
 	@for corner in typical slow_cold; do \
 	  /usr/bin/time -f "modulator_dc $$corner: %U s user, %S s system" \
-	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner -j 1 | tail -n 2; \
+	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner --samples 0 \
+	      --at vin_fs=0.5 --at en_toggle=0 -j 1 --out build/cputime_$$corner | tail -n 2; \
 	done
 
 clean:

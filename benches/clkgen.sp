@@ -7,8 +7,9 @@ clkgen
 .include ../cells/clkgen.spice
 
 * ---------------------------------------------------------------- supply
-vsup  vdd_src  0  pwl(0 0 1u {vdd})
-rsup  vdd_src  vdd  10
+* No series resistor on the supply. With one, gear integration stops at a logic
+* edge with 'timestep too small' on the supply node.
+vsup  vdd  0  pwl(0 0 1u {vdd})
 
 * ---------------------------------------------------------------- clock and enable
 * EN rises while CLK is low and falls again during the sixth P1.
@@ -38,7 +39,7 @@ xl11  rstb 0 cparasitic c=60f
 * from the third cycle, the current from cycles three to five.
 .control
 save v(vdd) v(en) v(p1) v(p1b) v(p1d) v(p2) v(p2d) v(strb) v(rst) i(vsup)
-tran 1n 29.5u
+tran 5n 29.5u
 let vmid = v(vdd)[length(v(vdd)) - 1]/2
 set vmid = "$&vmid"
 
@@ -50,13 +51,15 @@ meas tran t_p1r3 when v(p1)=$vmid rise=3
 meas tran t_p1f3 when v(p1)=$vmid fall=3
 meas tran t_p1r4 when v(p1)=$vmid rise=4
 meas tran t_p1r6 when v(p1)=$vmid rise=6
-meas tran t_p1df3 when v(p1d)=$vmid fall=3
-meas tran t_p2r3 when v(p2)=$vmid rise=3
-meas tran t_p2f3 when v(p2)=$vmid fall=3
-meas tran t_p2dr3 when v(p2d)=$vmid rise=3
-meas tran t_p2df3 when v(p2d)=$vmid fall=3
-meas tran t_sr2 when v(strb)=$vmid rise=2
-meas tran t_sf2 when v(strb)=$vmid fall=2
+set t2 = "$&t_p1f3"
+meas tran t_p1df3 when v(p1d)=$vmid fall=1 td=$t2
+meas tran t_p2r3 when v(p2)=$vmid rise=1 td=$t2
+meas tran t_p2dr3 when v(p2d)=$vmid rise=1 td=$t2
+meas tran t_sr2 when v(strb)=$vmid rise=1 td=$t2
+set t3 = "$&t_p2r3"
+meas tran t_p2f3 when v(p2)=$vmid fall=1 td=$t3
+meas tran t_p2df3 when v(p2d)=$vmid fall=1 td=$t3
+meas tran t_sf2 when v(strb)=$vmid fall=1 td=$t3
 
 let gap_p1_p2_ns = 1e9*(t_p2r3 - t_p1f3)
 let gap_p2_p1_ns = 1e9*(t_p1r4 - t_p2f3)
@@ -73,11 +76,11 @@ let strb_lead_ns = 1e9*(t_p1r4 - t_sf2)
 * Count every STRB edge through a tenth of the supply between EN and the second P1,
 * so a runt counts as a strobe too.
 let low = 0.2*vmid
-let above = v(strb) > low
+let above = v(strb) gt low
 let n = length(above)
 let edges = above[1,n-1] - above[0,n-2]
-let inside = (time[1,n-1] > t_en) * (time[1,n-1] < t_p1r2)
-let strobes_first_cycle = mean((edges > 0.5)*inside)*(n - 1)
+let inside = (time[1,n-1] gt t_en)*(time[1,n-1] lt t_p1r2)
+let strobes_first_cycle = mean((edges gt 0.5)*inside)*(n - 1)
 
 set from = "$&t_p1r3"
 set to = "$&t_p1r6"

@@ -10,8 +10,7 @@ comparator_offset
 .param vd1=0 vd2=0
 
 * ---------------------------------------------------------------- supply
-vsup  vdd_src  0  pwl(0 0 0.5u {vdd})
-rsup  vdd_src  vdd  10
+vsup  vdd  0  pwl(0 0 0.5u {vdd})
 
 * ---------------------------------------------------------------- control
 * EN is held low for 1 us so that the SR latch is preset before the first strobe.

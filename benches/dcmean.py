@@ -4,11 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
-from pathlib import Path
 
-from measure import MeasureError, dc_error_fs, read_wrdata, rising_crossings, sample_after_edges
-from measure import to_bits, undecided, weighted_mean
+from measure import MeasureError, dc_error_fs, read_wrdata, rising_crossings, run_folder, run_script
+from measure import sample_after_edges, to_bits, undecided, weighted_mean
 
 SETTLING  = 16
 MEASURED  = 64
@@ -28,10 +26,7 @@ def setting(name):
 def main():
     vin_fs = setting("SIGNOFF_VIN_FS")
     vdd = setting("SIGNOFF_VDD")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    waves = read_wrdata(Path(folder) / "dout.txt", ["time", "v(clk)", "v(dout)", "v(en)"])
+    waves = read_wrdata(run_folder() / "dout.txt", ["time", "v(clk)", "v(dout)", "v(en)"])
 
     # DOUT after each CLK edge once EN is up. The last rise of EN counts, so a
     # run with EN toggled is measured after it was enabled again.
@@ -54,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"dcmean: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("dcmean", main)

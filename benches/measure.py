@@ -4,6 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -110,3 +112,20 @@ def undecided(samples, vdd):
 
 def to_bits(samples, vdd):
     return np.where(np.asarray(samples, dtype=float) > vdd / 2, 1.0, -1.0)
+
+
+# ---------------------------------------------------------------- post scripts
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def run_script(name, main):
+    """Run a post script's main; a measurement error exits non-zero."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,10 +16,10 @@ modulator_dc: whole modulator, DC input, bitstream mean and supply current
 .param tstop={tclk0 + (4 + 81 + 34*en_toggle)*tclk}
 
 * ---------------------------------------------------------------- supply
+* No series resistor on the supply. With one, gear integration stops at a logic
+* edge with 'timestep too small' on the supply node.
 vsup  vsup   0     pwl(0 0 {tramp} {vdd})
-rsup  vsup   vsrc  2
-vmeas vsrc   vddm  0
-cdec  vddm   0     100p
+vmeas vsup   vddm  0
 
 * ---------------------------------------------------------------- references and bias
 vcmx  vcmx   0     pwl(0 0 {tramp} {vcm})
@@ -53,13 +53,17 @@ cout  dout   0     50f
 
 * ---------------------------------------------------------------- measures
 .save v(clk) v(dout) v(en) i(vmeas)
-.tran 5n {tstop}
+* Steps of at most 2 ns. With longer ones, about one run in six stopped with
+* 'timestep too small' at a clock edge.
+.tran 5n {tstop} 0 2n
 .meas tran idd avg i(vmeas) from={tmeas0 + 34*en_toggle*tclk} to={tmeas1 + 34*en_toggle*tclk}
 .meas tran idd_ua param='idd*1e6'
 
 .control
+* Times to 15 digits, since the steps at logic edges are finer than the default resolves.
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 run
 wrdata dout.txt v(clk) v(dout) v(en)
 quit

@@ -4,12 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
-from measure import MeasureError, settle_error_pct, worst
+from measure import MeasureError, run_folder, run_script, settle_error_pct, worst
 
 # ngspice prints measures as "end_p3 = 2.4e-01" and may add "at= 1.2e-06" or more.
 MEASURE = re.compile(r"^\s*(end|ref)_(\w+)\s*=\s*(\S+)", re.IGNORECASE)
@@ -45,18 +43,11 @@ def read_pairs(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    errors = {tag: settle_error_pct(end, ref) for tag, (end, ref) in read_pairs(Path(folder) / "run.log").items()}
+    errors = {tag: settle_error_pct(end, ref) for tag, (end, ref) in read_pairs(run_folder() / "run.log").items()}
     print(f"error_pct = {worst(errors.values()):.6g}")
     for tag, error in errors.items():
         print(f"error_pct_{tag} = {error:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("settle", main)

@@ -9,12 +9,14 @@ svma1_loop
 .include ../cells/svma1.spice
 
 * ---------------------------------------------------------------- supplies
-vsup   vsup   0      {vdd}
-rsup   vsup   vdd    1
+vsup   vdd    0      {vdd}
 vcm0   vcm0   0      0.5
 rcm    vcm0   vcm    100
-ibias  vdd    ibias  1u
-rbias  vdd    ibias  100meg
+* One IBIAS a copy, since a shared one would give each bias block half of it.
+ibiasa vdd    ibiasa 1u
+rbiasa vdd    ibiasa 100meg
+ibiasb vdd    ibiasb 1u
+rbiasb vdd    ibiasb 100meg
 vhi    hi0    0      {vdd}
 rhi    hi0    hi     1k
 rlo    lo     0      1k
@@ -23,7 +25,7 @@ rlo    lo     0      1k
 * The integrator's capacitors have no DC path, so kit resistors with RC of 20 us
 * are placed across Ci and Cs. The CMFB node gets the DC that its capacitors
 * hold, Vcmfb0 + Vocm - VCM, through a 20 MOhm resistor.
-xba    vdd    0      ibias  vbna   vcasna vcaspa bias
+xba    vdd    0      ibiasa vbna   vcasna vcaspa bias
 xa     vdd    0      inpa   inna   outpa  outna  vcm    hi     lo     vbna   vcasna vcaspa svma1
 
 vxp    vgpa   inpa   dc 0   ac 0.5
@@ -48,7 +50,8 @@ ecm    qcm    0      vol='v(xa.xcm.ref) - v(vcm) + (v(outpa) + v(outna)) / 2'
 * The resistors across Ci follow the differential output and at most 30 mV of
 * its common mode, because a DC path that carries the whole output common mode to
 * the virtual grounds also admits a state with every output at VSS.
-.func shift(x) {min(max(x, -0.03), 0.03)}
+* The clamp is smooth, since a min/max clamp stalls the operating point at slow_cold.
+.func shift(x) {0.03*tanh(x/0.03)}
 eqip   qip    0      vol='(v(outpa) - v(outna)) / 2 + v(vcm) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
 eqin   qin    0      vol='(v(outna) - v(outpa)) / 2 + v(vcm) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
 xrcm   qcm    xa.xcm.cm  qcm    rhigh  w=0.5u    l=6760u
@@ -59,7 +62,7 @@ cxc    xc0    xa.xcm.cm  1
 
 * ---------------------------------------------------------------- copy B: switched reference
 * The same load without resistors, reset, off for one half-cycle and on for one.
-xbb    vdd    0      ibias  vbnb   vcasnb vcaspb bias
+xbb    vdd    0      ibiasb vbnb   vcasnb vcaspb bias
 xb     vdd    0      vgpb   vgnb   outpb  outnb  vcm    onb1   onbb   vbnb   vcasnb vcaspb svma1
 von    on0    0      pwl(0 0 2u 0 2.002u {vdd})
 ron    on0    onb1   1k

@@ -28,12 +28,12 @@ xm10  EN     ck_n   a2     VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xm11  EN     ck     a2     VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm12  en_d_n a2     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm13  en_d_n EN     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
-xm14  en_d_n a2     n14    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm15  n14    EN     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm16  f16    en_d_n VDD    VDD  sg13_lv_pmos  w=0.15u l=0.13u          $ keeper, off while the gate is open
-xm17  a2     ck_n   f16    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm18  a2     ck     f18    VSS  sg13_lv_nmos  w=0.15u l=0.13u
-xm19  f18    en_d_n VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
+xm14  en_d_n a2     n14    VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+xm15  n14    EN     VSS    VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+xm16  f16    en_d_n VDD    VDD  sg13_lv_pmos  w=0.15u l=0.5u           $ weak keeper, off while the gate is open
+xm17  a2     ck_n   f16    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm18  a2     ck     f18    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
+xm19  f18    en_d_n VSS    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
 
 * latch open while CLK is high, a3 = en_d_n, ens = NOR(a3, en_n)
 xm20  en_d_n ck     a3     VSS  sg13_lv_nmos  w=0.3u  l=0.13u
@@ -42,10 +42,10 @@ xm22  n22    a3     VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xm23  ens    en_n   n22    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xm24  ens    a3     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xm25  ens    en_n   VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm26  f26    ens    VDD    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm27  a3     ck     f26    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm28  a3     ck_n   f28    VSS  sg13_lv_nmos  w=0.15u l=0.13u
-xm29  f28    ens    VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
+xm26  f26    ens    VDD    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm27  a3     ck     f26    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm28  a3     ck_n   f28    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
+xm29  f28    ens    VSS    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
 
 * ---------------------------------------------------------------- strobe mask
 * A second flip-flop delays ens by one cycle, so the strobe after the first P1 is
@@ -56,12 +56,12 @@ xm30  ens    ck_n   a4     VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xm31  ens    ck     a4     VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm32  ens_d_n a4    VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm33  ens_d_n EN    VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
-xm34  ens_d_n a4    n34    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm35  n34    EN     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm36  f36    ens_d_n VDD   VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm37  a4     ck_n   f36    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm38  a4     ck     f38    VSS  sg13_lv_nmos  w=0.15u l=0.13u
-xm39  f38    ens_d_n VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
+xm34  ens_d_n a4    n34    VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+xm35  n34    EN     VSS    VSS  sg13_lv_nmos  w=0.6u  l=0.13u
+xm36  f36    ens_d_n VDD   VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm37  a4     ck_n   f36    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm38  a4     ck     f38    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
+xm39  f38    ens_d_n VSS   VSS  sg13_lv_nmos  w=0.15u l=0.5u 
 
 * latch open while CLK is high, a5 = ens_d_n, mask = NOR(a5, en_n)
 xm40  ens_d_n ck    a5     VSS  sg13_lv_nmos  w=0.3u  l=0.13u
@@ -70,10 +70,10 @@ xm42  n42    a5     VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xm43  mask   en_n   n42    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xm44  mask   a5     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xm45  mask   en_n   VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm46  f46    mask   VDD    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm47  a5     ck     f46    VDD  sg13_lv_pmos  w=0.15u l=0.13u
-xm48  a5     ck_n   f48    VSS  sg13_lv_nmos  w=0.15u l=0.13u
-xm49  f48    mask   VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
+xm46  f46    mask   VDD    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm47  a5     ck     f46    VDD  sg13_lv_pmos  w=0.15u l=0.5u 
+xm48  a5     ck_n   f48    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
+xm49  f48    mask   VSS    VSS  sg13_lv_nmos  w=0.15u l=0.5u 
 
 * ---------------------------------------------------------------- phase 1
 * p1_n = NAND(ck, ens, p2_idle)
@@ -91,7 +91,7 @@ xm59  P1B    P1     VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 * first delay, slow on the falling edge of P1 only
 xm60  s1     P1     VDD    VDD  sg13_lv_pmos  w=0.15u l=8u             $ 0.5 to 0.8 uA over the corners sets the delay
 xm61  s1     P1     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xc62  s1     VSS    cap_cmim  w=4.5u  l=4.5u                           $ 30 fF, about 25 ns at typical
+xc62  s1     VSS    cap_cmim  w=3.7u  l=3.7u                           $ 21 fF, about 25 ns at typical
 xm63  p1_a   s1     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u          $ small, since s1 crosses slowly
 xm64  p1_a   s1     VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 xm65  P1DB   p1_a   VDD    VDD  sg13_lv_pmos  w=1.6u  l=0.13u          $ 250 fF in about 1 ns
@@ -102,7 +102,7 @@ xm68  P1D    P1DB   VSS    VSS  sg13_lv_nmos  w=0.8u  l=0.13u
 * second delay
 xm70  s2     p1_a   VDD    VDD  sg13_lv_pmos  w=0.15u l=8u
 xm71  s2     p1_a   VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xc72  s2     VSS    cap_cmim  w=4.5u  l=4.5u
+xc72  s2     VSS    cap_cmim  w=3.7u  l=3.7u
 xm73  p1_b   s2     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm74  p1_b   s2     VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 
@@ -128,7 +128,7 @@ xm89  P2B    P2     VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 * first delay
 xm90  s3     P2     VDD    VDD  sg13_lv_pmos  w=0.15u l=8u
 xm91  s3     P2     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xc92  s3     VSS    cap_cmim  w=4.5u  l=4.5u
+xc92  s3     VSS    cap_cmim  w=3.7u  l=3.7u
 xm93  p2_a   s3     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm94  p2_a   s3     VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 xm95  P2DB   p2_a   VDD    VDD  sg13_lv_pmos  w=1.6u  l=0.13u
@@ -139,7 +139,7 @@ xm98  P2D    P2DB   VSS    VSS  sg13_lv_nmos  w=0.8u  l=0.13u
 * second delay
 xm100 s4     p2_a   VDD    VDD  sg13_lv_pmos  w=0.15u l=8u
 xm101 s4     p2_a   VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xc102 s4     VSS    cap_cmim  w=4.5u  l=4.5u
+xc102 s4     VSS    cap_cmim  w=3.7u  l=3.7u
 xm103 p2_b   s4     VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
 xm104 p2_b   s4     VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 
@@ -150,20 +150,25 @@ xm107 p2_idle P2    VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 xm108 p2_idle p2_b  VSS    VSS  sg13_lv_nmos  w=0.15u l=0.13u
 
 * ---------------------------------------------------------------- strobe
-* STRB = AND(ck_n, mask, P1B): it rises once P1 has fallen and falls with CLK.
-xm110 strb_n ck_n   VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
-xm111 strb_n mask   VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
-xm112 strb_n P1B    VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
-xm113 strb_n ck_n   n113   VSS  sg13_lv_nmos  w=0.45u l=0.13u
-xm114 n113   mask   n114   VSS  sg13_lv_nmos  w=0.45u l=0.13u
-xm115 n114   P1B    VSS    VSS  sg13_lv_nmos  w=0.45u l=0.13u
-xm116 STRB   strb_n VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u          $ 30 fF
-xm117 STRB   strb_n VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+* STRB = AND(ck_n, mask, p1_late), so it rises a few ns after P1 has fallen and the
+* sum node is left floating, and it falls with CLK.
+xm110 p1_mid  P1B     VDD    VDD  sg13_lv_pmos  w=0.15u l=2u           $ long channel for a few ns
+xm111 p1_mid  P1B     VSS    VSS  sg13_lv_nmos  w=0.15u l=2u
+xm112 p1_late p1_mid  VDD    VDD  sg13_lv_pmos  w=0.15u l=2u
+xm113 p1_late p1_mid  VSS    VSS  sg13_lv_nmos  w=0.15u l=2u
+xm114 strb_n  ck_n    VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xm115 strb_n  mask    VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xm116 strb_n  p1_late VDD    VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xm117 strb_n  ck_n    n117   VSS  sg13_lv_nmos  w=0.45u l=0.13u         $ three in series
+xm118 n117    mask    n118   VSS  sg13_lv_nmos  w=0.45u l=0.13u
+xm119 n118    p1_late VSS    VSS  sg13_lv_nmos  w=0.45u l=0.13u
+xm120 STRB    strb_n  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u         $ 30 fF
+xm121 STRB    strb_n  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- integrator reset
-xm120 RST    ens    VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u          $ 60 fF
-xm121 RST    ens    VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
-xm122 RSTB   RST    VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
-xm123 RSTB   RST    VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xm122 RST     ens     VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u         $ 60 fF
+xm123 RST     ens     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xm124 RSTB    RST     VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xm125 RSTB    RST     VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 .ends clkgen

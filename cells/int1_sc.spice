@@ -27,14 +27,14 @@ xm12  dacn   nandn VDD    VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * at 1.08 V slow and cold, so they use transmission gates (about 20 kohm there).
 xm13  INP    P1D   lp     VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ input gate, INP 0.2 to 0.8 V
 xm14  INP    P1DB  lp     VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xm15  rp     P1    VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ bottom plate to VCM, opens first
+xm15  rp     P1    VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ top plate to VCM, opens first
 xm16  rp     P1B   VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xm17  lp     nandp VREFP  VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ VREFP at 0.8 V, PMOS alone
 xm18  lp     dacn  VREFN  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ VREFN at 0.2 V, NMOS alone
 xm19  rp     P2    VGN    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ virtual ground near VCM
 xm20  rp     P2B   VGN    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xm21  VGN    RST   VCM    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ reset only, speed not needed
-xm22  VGN    RSTB  VCM    VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xm21  VGN    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ clears Ci1 within 0.4 us, slow corner
+xm22  VGN    RSTB  VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
 xc1   rp     lp    cap_cmim  w=36.51u  l=36.51u  mm_ok=1  $ Cs1 2 pF, kT/C share of the budget
 xc2   VGN    OUTP  cap_cmim  w=81.65u  l=81.65u  mm_ok=1  $ Ci1 10 pF, a1 = 0.2
@@ -48,8 +48,8 @@ xm27  ln     nandn VREFP  VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xm28  ln     dacp  VREFN  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
 xm29  rn     P2    VGP    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
 xm30  rn     P2B   VGP    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xm31  VGP    RST   VCM    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xm32  VGP    RSTB  VCM    VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xm31  VGP    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
+xm32  VGP    RSTB  VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
 xc3   rn     ln    cap_cmim  w=36.51u  l=36.51u  mm_ok=1
 xc4   VGP    OUTN  cap_cmim  w=81.65u  l=81.65u  mm_ok=1

@@ -7,15 +7,15 @@
 
 * ---------------------------------------------------------------- clocks and bias
 xclk  VDD VSS CLK EN p1 p1b p1d p1db p2 p2b p2d p2db strb rst rstb  clkgen
-xbias VDD VSS IBIAS vbn vbp vcasn vcasp  bias
+xbias VDD VSS IBIAS vbn vcasn vcasp  bias
 
 * ---------------------------------------------------------------- first integrator
 xint1 VDD VSS INP INN VREFP VREFN VCM y1p y1n d db
-+     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vbn vbp vcasn vcasp  int1
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vbn vcasn vcasp  int1
 
 * ---------------------------------------------------------------- second integrator
 * SVMA2 is on while P1D is high, in the half-cycle when SVMA1 is off.
-xamp2 VDD VSS v2gp v2gn y2p y2n VCM p1d p1db vbn vbp vcasn vcasp  svma2
+xamp2 VDD VSS v2gp v2gn y2p y2n VCM p1d p1db vbn vcasn vcasp  svma2
 xint2 VDD VSS y1p y1n VCM v2gp v2gn y2p y2n
 +     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb  int2_sc
 

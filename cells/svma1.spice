@@ -6,11 +6,12 @@
 .subckt svma1 VDD VSS INP INN OUTP OUTN VCM ON ONB VBN VCASN VCASP
 
 * ---------------------------------------------------------------- input pairs
-* Weak inversion. Areas are set by the 3 mV (3 sigma) offset target.
-xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=16u    l=2u     ng=4   $ 2 uA, 0.25 uA/sq
-xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=16u    l=2u     ng=4
-xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=24u    l=1u     ng=4   $ 2 uA, bulk on source for headroom
-xmi4   gnn    INN    tp     tp     sg13_lv_pmos  w=24u    l=1u     ng=4
+* Weak inversion. Sizes from the error budget's table (least thermal plus
+* flicker noise), which also keeps the offset within 3 mV at 3 sigma.
+xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=40u    l=2u     ng=8   $ 2 uA, 0.1 uA/sq
+xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=40u    l=2u     ng=8
+xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=62u    l=2u     ng=8   $ 2 uA, bulk on source for headroom
+xmi4   gnn    INN    tp     tp     sg13_lv_pmos  w=62u    l=2u     ng=8
 
 * ---------------------------------------------------------------- tails
 xmt1   tn     tail   VSS    VSS    sg13_lv_nmos  w=12u    l=1u     ng=6   $ 4 uA, wide for a low saturation voltage

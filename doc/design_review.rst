@@ -43,7 +43,7 @@ The table below lists the findings of the first review of the plan.
      - ``ffsum`` bench and its own rows (``ffsum_weight_u``, ``ffsum_ratio_y1``,
        ``ffsum_ratio_y2``); ``modulator_dc`` at -0.5, 0 and +0.5 FS;
        ``tests/test_budget.py``.
-     - STATUS_R1
+     - fixed; ``ffsum`` rows met at four corners, and ``modulator_dc`` converts -0.5, 0 and +0.5 FS at typical
    * - R2
      - Rows that need an extracted layout pass on a schematic in kind models,
        and the wiring between ``svma1`` and ``int1_sc`` is never checked.
@@ -59,14 +59,14 @@ The table below lists the findings of the first review of the plan.
      - Targets at slow_hot: loop unity-gain frequency of at least 1 MHz and PM
        of at least 65 deg; SVMA1 share raised to 10 uA.
      - ``int1_settle`` and ``svma1_loop`` at slow_hot.
-     - STATUS_R3
+     - met at slow_hot: 2.61 MHz and 77.4 deg (``svma1_loop``), 0.020 % (``int1_settle``)
    * - R4
      - Against the ideal step the settling row needs 68 dB of gain.
      - row
      - The error is taken against the same netlist with a tenfold P2, over
        the 0.24 V output step, as an absolute value.
      - ``int1_settle``; ``tests/test_measure.py``.
-     - STATUS_R4
+     - fixed; the check with a tenfold P2 in both copies is not run yet
    * - R5
      - A uniform +-0.05 % settling error each cycle costs about 6 dB of SNDR.
      - row
@@ -74,7 +74,7 @@ The table below lists the findings of the first review of the plan.
        varying part is noise.
      - ``model/budget.py`` case; ``int1_settle`` over steps of +-0.3, +-0.9
        and +-1.2 V.
-     - STATUS_R5
+     - budget case run (81.3 to 75.1 dB); all six steps printed; the model's table is not built yet, listed
    * - R6
      - An exact tie at zero input can stall the loop, and an unresolved latch
        could drive both references or neither.
@@ -83,14 +83,14 @@ The table below lists the findings of the first review of the plan.
        side's DAC switches driven from one latch output and its inverse.
      - ``modulator_dc`` at 0 FS from the supply ramp and with EN toggled,
        printing ``undecided``.
-     - STATUS_R6
+     - fixed; ``undecided`` reads 0 at typical from the ramp and with EN toggled
    * - R7
      - An SVMA in its on state has no DC operating point of its own.
      - row
      - Bench-side kit resistors (RC of at least 10 us) or transient
        measurement; operating point against transient within 5 mV.
      - ``svma1_gain``, ``svma1_loop``, ``svma2_loop`` print ``op_diff_mv``.
-     - STATUS_R7
+     - ``svma2_loop`` within 5 mV; the SVMA1 benches read 6.3 to 9.0 mV, listed; the AC against step check is not run yet
    * - R8
      - SVMA1's folded thermal noise holds only with a mirror ratio near 1.
      - margin
@@ -98,7 +98,7 @@ The table below lists the findings of the first review of the plan.
        at or below 1.5.
      - ``model/budget.py``; ``.noise`` of SVMA1 against the budget (with the
        model, not yet built).
-     - STATUS_R8
+     - budget entry computed (-94.8 dBFS at kb = 1.5, 1.2 dB short of its target); ``.noise`` comes with the model, listed
    * - R9
      - The 64-bit triangle-weighted mean has a residue of up to 0.006 FS
        that depends on the start, over the 0.01 FS agreement limit between
@@ -106,15 +106,15 @@ The table below lists the findings of the first review of the plan.
      - margin
      - 0.006 FS line in the DC budget; the model starts from the same reset.
      - ``model/budget.py`` residue case; agreement bench (not yet built).
-     - STATUS_R9
+     - budget case run (-0.0057 to +0.0038 FS); agreement bench not built yet, listed
    * - R10
      - CI time left out fault reruns and the serial agreement runs.
      - margin
      - Whole-modulator run held to 3 min of CPU; no fault aimed at the DC
        rows.
      - CPU time of ``modulator_dc`` at typical and slow_cold, and of one CI
-       run, in the datasheet's records.
-     - STATUS_R10
+       run, in the README's records.
+     - CPU_R10
 
 3. Second review (C1, C2)
 =========================
