@@ -114,7 +114,9 @@ The table below lists the findings of the first review of the plan.
        rows.
      - CPU time of ``modulator_dc`` at typical and slow_cold, and of one CI
        run, in the README's records.
-     - CPU_R10
+     - missed, recorded: 964 s at typical and 970 s at slow_cold for one
+       ``modulator_dc`` run against 3 min; one CI run 25 212 s of CPU and
+       63 min on 8 cores
 
 3. Second review (C1, C2)
 =========================
