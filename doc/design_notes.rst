@@ -10,6 +10,10 @@ lilac-delta: design notes
 1. Blocks
 =========
 
+Notes 1.1, 1.2 and 2.3 were met while the first cuts of those blocks and
+benches were written. Their runs were not kept, so their figures are as
+recorded then and no run of this revision repeats them.
+
 1.1 CMFB drive with the wrong sign
 ----------------------------------
 
@@ -110,3 +114,13 @@ tenfold copy 110 ns before it was read. The old deck had read 0.04 %, since
 its reference value was itself off by 0.2 mV, which a run at a tenfold
 tighter tolerance showed. Each copy now has its own IBIAS source and its
 own source resistors.
+
+2.6 Bitstream file with repeated times
+--------------------------------------
+
+``dcmean.py`` refused the bitstream file of a whole-modulator run at -0.5 FS
+because its time column did not rise monotonically. ngspice wrote the file
+with 9 significant digits, and steps at logic edges near 300 us are finer
+than that resolves, so neighbouring rows printed the same time. The deck now
+sets ``numdgt=15`` before ``wrdata``, and the monotonic check of
+``read_wrdata`` is kept.

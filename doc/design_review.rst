@@ -23,7 +23,9 @@ its margin).
 2. First review (R1 to R10)
 ===========================
 
-The table below lists the findings of the first review of the plan.
+The table below lists the findings of the first review of the plan. Figures
+in the status column come from the sign-off run given in the README's
+Results section, and the budget figures from ``make budget``.
 
 .. list-table::
    :header-rows: 1
