@@ -4,12 +4,21 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
 .PHONY: setup run test pytest signoff budget cputime clean
 
 # ---------------------------------------------------------------- set-up
+# pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
+# system packages are installed first where they are missing.
+SYSTEM_PACKAGES := make time libopenblas-dev
+
 setup:
+	@missing=$$(for package in $(SYSTEM_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	  echo "installing" $$missing; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
+	fi
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---------------------------------------------------------------- main run
