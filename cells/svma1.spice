@@ -6,12 +6,12 @@
 .subckt svma1 VDD VSS INP INN OUTP OUTN VCM ON ONB VBN VCASN VCASP
 
 * ---------------------------------------------------------------- input pairs
-* Weak inversion. Sizes from the error budget's table (least thermal plus
-* flicker noise), which also keeps the offset within 3 mV at 3 sigma.
-xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=40u    l=2u     ng=8   $ 2 uA, 0.1 uA/sq
-xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=40u    l=2u     ng=8
-xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=62u    l=2u     ng=8   $ 2 uA, bulk on source for headroom
-xmi4   gnn    INN    tp     tp     sg13_lv_pmos  w=62u    l=2u     ng=8
+* Weak inversion. Areas set by the flicker entry of the noise budget at
+* slow_hot, checked with the svma1_noise bench.
+xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=80u    l=2u     ng=16  $ 2 uA, 0.05 uA/sq
+xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=80u    l=2u     ng=16
+xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=186u   l=2u     ng=24  $ 2 uA, bulk on source for headroom, PMOS flicker is 2.7 times NMOS
+xmi4   gnn    INN    tp     tp     sg13_lv_pmos  w=186u   l=2u     ng=24
 
 * ---------------------------------------------------------------- tails
 xmt1   tn     tail   VSS    VSS    sg13_lv_nmos  w=12u    l=1u     ng=6   $ 4 uA, wide for a low saturation voltage
@@ -27,37 +27,39 @@ xmpu   tpg    ON     VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1   $ cuts
 xcm    VDD    VSS    OUTP   OUTN   tail   ON     ONB    VBN    cmfb
 
 * ---------------------------------------------------------------- PMOS mirror
-* Unit 2u/1.5u. A = 2 (MU), B = 1 (MZ), C = 1 (MD), so kz = 1.
+* Unit 4u/3u, at the W/L of the bias block's cascode unit, and four times its
+* former area for flicker noise. A = 2 (MU), B = 1 (MZ), C = 1 (MD), so kz = 1.
 * Output composite MG on ML, 2 units each, so kb = 1. Cascode MC = MG/2.
-xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1   $ cross-coupled, linear
-xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1   $ own gate, linear
-xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1
+xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1   $ cross-coupled, linear
+xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1   $ own gate, linear
+xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
 
-xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1
-xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1
-xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=4u     l=1.5u   ng=2
-xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=2u     l=1.5u   ng=1
+xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
+xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
+xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
 
 * ---------------------------------------------------------------- NMOS mirror
-* Unit 1u/3u, long for matching.
-xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
-xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
-xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
+* Unit 1.4u/4.2u, at the W/L of the bias block's cascode unit. Twice the area
+* halves its flicker noise, and more would push its pole below 65 deg of margin.
+xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
 
-xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
-xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
-xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=2u     l=3u     ng=2
-xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1
+xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
 
 * ---------------------------------------------------------------- output reset
 * Transmission gates, since VCM is mid-rail. They hold the outputs at VCM while off.
@@ -65,11 +67,5 @@ xmrnp  OUTP   ONB    VCM    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xmrpp  OUTP   ON     VCM    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xmrnn  OUTN   ONB    VCM    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xmrpn  OUTN   ON     VCM    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-
-* ---------------------------------------------------------------- wire loads
-xcwop  OUTP   VSS    cparasitic    c=10f
-xcwon  OUTN   VSS    cparasitic    c=10f
-xcwip  INP    VSS    cparasitic    c=5f
-xcwin  INN    VSS    cparasitic    c=5f
 
 .ends svma1

@@ -28,10 +28,14 @@ SEED             = 1
 # 40/4 um, 1 uA, weak inversion, typical, 27 C). Both sizes gave the same product.
 FLICKER_NMOS     = 2.0e-22
 FLICKER_PMOS     = 5.4e-22
-EPSILON_OX       = 3.9 * 8.854e-12
-TOX_NMOS         = 2.2404e-9        # m, kit toxo
-TOX_PMOS         = 1.9704e-9
-OVERLAP          = 0.3e-9           # F/m of width, gate overlap and fringe per side
+# Specific current per square at slow_hot (ss, 85 C) for the slope below, from the
+# gm/I of single mirror-unit devices in an ngspice operating point at that corner.
+SPECIFIC_NMOS    = 1.02e-6          # A
+SPECIFIC_PMOS    = 0.31e-6
+# Differential capacitance of a weak-inversion input gate per area. The mid-band
+# gain of the svma1_noise bench at slow_hot rose from 1.2139 to 1.2163 (Ci = 10 pF)
+# when each virtual ground gained 328 um^2 of input gate.
+GATE_WEAK        = 0.075e-3         # F/m^2
 
 
 # ---------------------------------------------------------------- design point
@@ -47,12 +51,18 @@ class Design:
     wiring:       float = 0.2e-12    # SVMA1 output wiring and drain junctions
     cp_fixed:     float = 0.15e-12   # virtual ground: switches, wiring, Cs1 top plate
     slope:        float = 1.35       # weak-inversion slope factor n
-    excess:       float = 0.5        # xi, mirror and cascode noise over the input pairs
-    mirror_ratio: float = 1.5        # kb, the architecture's upper limit
-    width_n:      float = 40e-6
+    excess:       float = None       # xi, mirror noise over the input pairs; None counts the devices
+    mirror_ratio: float = 1.0        # kb as built (the architecture allows up to 1.5)
+    width_n:      float = 80e-6
     length_n:     float = 2e-6
-    width_p:      float = 62e-6
+    width_p:      float = 186e-6
     length_p:     float = 2e-6
+    branch:       float = 2e-6       # A, each input device and mirror input branch
+    unit_pw:      float = 4e-6       # PMOS mirror unit
+    unit_pl:      float = 3e-6
+    unit_nw:      float = 1.4e-6     # NMOS mirror unit
+    unit_nl:      float = 4.2e-6
+    temperature:  float = HOT
     flicker_low:  float = 1.0        # Hz, lower end of the flicker integral
     jitter:       float = 1e-9       # s rms
 
@@ -163,16 +173,66 @@ def swings(design=FIRST_CUT):
     return peak1, peak2
 
 
-# ---------------------------------------------------------------- SVMA1 input
-def gate_capacitance(width, length, tox, slope):
-    # In weak inversion the gate sees oxide in series with depletion, (n - 1)/n of Cox.
-    return EPSILON_OX / tox * width * length * (slope - 1) / slope + 2 * width * OVERLAP
+# ---------------------------------------------------------------- SVMA1 devices
+def gate_capacitance(width, length):
+    return GATE_WEAK * width * length
 
 
 def virtual_ground_capacitance(design):
     return (design.cp_fixed
-            + gate_capacitance(design.width_n, design.length_n, TOX_NMOS, design.slope)
-            + gate_capacitance(design.width_p, design.length_p, TOX_PMOS, design.slope))
+            + gate_capacitance(design.width_n, design.length_n)
+            + gate_capacitance(design.width_p, design.length_p))
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * (temperature + 273.15) / 1.602176634e-19
+
+
+def transconductance(current, width, length, specific, design):
+    """gm (S) and inversion coefficient, EKV interpolation from weak to strong inversion."""
+    inversion = current / (specific * width / length)
+    gm = current / (design.slope * thermal_voltage(design.temperature)) * 2 / (1 + np.sqrt(1 + 4 * inversion))
+    return gm, inversion
+
+
+def devices(design):
+    """SVMA1's noisy devices on one side: (kind, width, length, current, gain to the output).
+
+    A diode stack (MU on MZ and MD) and an output composite (MG on ML) each act as one device
+    of twice the unit's width and length. The cascodes are left out, since the composite under
+    each degenerates them (the bench puts 4 % of the thermal and 8 % of the flicker noise there).
+    """
+    kb = design.mirror_ratio
+    return [
+        ("n", design.width_n, design.length_n, design.branch, kb),
+        ("p", design.width_p, design.length_p, design.branch, kb),
+        ("p", 2 * design.unit_pw, 2 * design.unit_pl, design.branch, kb),
+        ("n", 2 * design.unit_nw, 2 * design.unit_nl, design.branch, kb),
+        ("p", 2 * design.unit_pw, 2 * design.unit_pl, kb * design.branch, 1.0),
+        ("n", 2 * design.unit_nw, 2 * design.unit_nl, kb * design.branch, 1.0),
+    ]
+
+
+def device_noise(design):
+    """Per device: channel thermal weight (gamma gm g^2) and flicker current at 1 Hz (A^2), and the pairs' Gm."""
+    thermal, flicker = [], []
+    for kind, width, length, current, gain in devices(design):
+        specific, constant = (SPECIFIC_NMOS, FLICKER_NMOS) if kind == "n" else (SPECIFIC_PMOS, FLICKER_PMOS)
+        gm, inversion = transconductance(current, width, length, specific, design)
+        gamma = design.slope * (0.5 + 2 / 3 * inversion) / (1 + inversion)
+        thermal.append(gamma * gm * gain**2)
+        flicker.append(gm**2 * constant / (width * length) * gain**2)
+    pairs = sum(transconductance(current, width, length, SPECIFIC_NMOS if kind == "n" else SPECIFIC_PMOS, design)[0]
+                for kind, width, length, current, _ in devices(design)[:2])
+    return thermal, flicker, pairs
+
+
+def mirror_excess(design):
+    """xi: thermal noise of the mirror devices over that of the input pairs."""
+    if design.excess is not None:
+        return design.excess
+    thermal, _, _ = device_noise(design)
+    return sum(thermal[2:]) / sum(thermal[:2])
 
 
 def feedback_factor(design):
@@ -207,15 +267,15 @@ def ktc_cs2(design, temperature=HOT):
 def svma1_thermal(design, temperature=HOT):
     # Sampled noise n (1 + xi) kb beta kT / CL_eff, differential, at SVMA1's input.
     kt = BOLTZMANN * (temperature + 273.15)
-    sampled = (design.slope * (1 + design.excess) * design.mirror_ratio
+    sampled = (design.slope * (1 + mirror_excess(design)) * design.mirror_ratio
                * feedback_factor(design) * kt / effective_load(design))
     return sampled * input_referral(design) / OSR
 
 
 def svma1_flicker(design):
-    # NMOS and PMOS pairs in parallel at equal gm, so each side gets a quarter of the sum.
-    per_hertz = (FLICKER_NMOS / (design.width_n * design.length_n)
-                 + FLICKER_PMOS / (design.width_p * design.length_p)) / 2
+    # Every device's flicker current, both sides, over the differential Gm of the pairs
+    _, flicker, pairs = device_noise(design)
+    per_hertz = 2 * sum(flicker) / (design.mirror_ratio * pairs) ** 2
     return per_hertz * math.log(BAND / design.flicker_low) * input_referral(design)
 
 
@@ -383,7 +443,7 @@ def table(design, entries):
         ("Cff0", design.cff0 * fF, "fF", f"one unit, c0 = {c0:.0f}"),
         ("Cff1", design.cff1 * fF, "fF", f"{design.cff1 / UNIT_CFF:.0f} units, cross-coupled, a1 c1 = {a1 * c1:.2f}"),
         ("Cff2", design.cff2 * fF, "fF", f"{design.cff2 / UNIT_CFF:.0f} units, c2 = {c2:.0f}"),
-        ("SVMA1 NMOS input W", design.width_n * 1e6, "um", "least thermal plus flicker, 2 um steps"),
+        ("SVMA1 NMOS input W", design.width_n * 1e6, "um", "flicker entry at slow_hot, mirrors counted"),
         ("SVMA1 NMOS input L", design.length_n * 1e6, "um", f"W/L = {design.width_n / design.length_n:.0f}, weak inversion"),
         ("SVMA1 PMOS input W", design.width_p * 1e6, "um",
          f"larger, since PMOS flicker is {FLICKER_PMOS / FLICKER_NMOS:.1f} times NMOS at equal area"),
@@ -391,12 +451,12 @@ def table(design, entries):
         ("virtual ground Cp", virtual_ground_capacitance(design) * 1e12, "pF",
          f"inputs' gate capacitance plus {design.cp_fixed * 1e12:.2f} pF, beta = {feedback_factor(design):.3f}"),
         ("SVMA1 CL_eff", effective_load(design) * 1e12, "pF", "Cs2, Cff1, wiring and Ci1 in series with Cs1 + Cp"),
-        ("SVMA1 kb", design.mirror_ratio, "", f"upper limit, thermal {entries['SVMA1 thermal']:.1f} dBFS"),
+        ("SVMA1 kb", design.mirror_ratio, "", f"as built, xi = {mirror_excess(design):.2f}, thermal {entries['SVMA1 thermal']:.1f} dBFS"),
     ]
 
 
 def main():
-    design = size_input_devices(FIRST_CUT)
+    design = FIRST_CUT
     entries = split(design)
     a1, a2, c0, c1, c2 = coefficients(design)
 

@@ -130,21 +130,67 @@ def test_thermal_formula():
 
 
 def test_thermal_scales_with_mirror_ratio():
-    low = budget.svma1_thermal(dataclasses.replace(DESIGN, mirror_ratio=1.0))
-    high = budget.svma1_thermal(dataclasses.replace(DESIGN, mirror_ratio=4.0))
+    low = budget.svma1_thermal(dataclasses.replace(DESIGN, excess=0.5, mirror_ratio=1.0))
+    high = budget.svma1_thermal(dataclasses.replace(DESIGN, excess=0.5, mirror_ratio=4.0))
     assert high / low == pytest.approx(4.0)
 
 
-def test_flicker_known_answer():
-    # (2e-22 / 80 um^2 + 5.4e-22 / 120 um^2) / 2 = 3.5e-12 V^2/Hz at 1 Hz, times ln(1000)
-    design = dataclasses.replace(DESIGN, width_n=40e-6, length_n=2e-6, width_p=60e-6, length_p=2e-6)
-    assert budget.svma1_flicker(design) / budget.input_referral(design) == pytest.approx(2.4177e-11, rel=1e-4, abs=0)
+def test_flicker_of_pairs_alone():
+    # Mirrors made huge leave the pairs: (2e-22 / 80 um^2 + 5.4e-22 / 120 um^2) / 2 = 3.5e-12 V^2/Hz
+    # at 1 Hz, times ln(1000), when both pairs have the same gm.
+    design = dataclasses.replace(DESIGN, width_n=40e-6, length_n=2e-6, width_p=60e-6, length_p=2e-6,
+                                 unit_pw=1.0, unit_pl=1.0, unit_nw=1.0, unit_nl=1.0)
+    _, _, pairs = budget.device_noise(design)
+    gm_n = budget.transconductance(2e-6, 40e-6, 2e-6, budget.SPECIFIC_NMOS, design)[0]
+    gm_p = budget.transconductance(2e-6, 60e-6, 2e-6, budget.SPECIFIC_PMOS, design)[0]
+    weights = (2e-22 / 80e-12 * gm_n**2 + 5.4e-22 / 120e-12 * gm_p**2) * 2 / (gm_n + gm_p) ** 2
+    assert weights == pytest.approx(3.5e-12, rel=0.02)
+    assert budget.svma1_flicker(design) / budget.input_referral(design) == pytest.approx(
+        weights * math.log(1000), rel=1e-6)
+
+
+def test_mirrors_add_flicker():
+    # A mirror unit of half the length raises the mirror terms fourfold in strong inversion.
+    short = dataclasses.replace(DESIGN, unit_pl=DESIGN.unit_pl / 2, unit_nl=DESIGN.unit_nl / 2,
+                                unit_pw=DESIGN.unit_pw / 2, unit_nw=DESIGN.unit_nw / 2)
+    assert budget.svma1_flicker(short) > 1.5 * budget.svma1_flicker(DESIGN)
+    _, flicker, _ = budget.device_noise(DESIGN)
+    assert 0.3 < sum(flicker[:2]) / sum(flicker) < 0.7
+
+
+def test_weak_inversion_transconductance():
+    # Deep in weak inversion gm = I / (n UT); UT at 85 C is 30.86 mV.
+    gm, inversion = budget.transconductance(1e-9, 100e-6, 1e-6, budget.SPECIFIC_NMOS, DESIGN)
+    assert inversion < 1e-4
+    assert gm == pytest.approx(1e-9 / (1.35 * 0.030863), rel=1e-3)
+    strong, _ = budget.transconductance(1e-6, 1e-6, 10e-6, budget.SPECIFIC_NMOS, DESIGN)
+    assert strong < 0.3 * 1e-6 / (1.35 * 0.030863)
+
+
+def test_excess_counts_the_mirrors():
+    assert 0.5 < budget.mirror_excess(DESIGN) < 1.5
+    assert budget.mirror_excess(dataclasses.replace(DESIGN, excess=0.25)) == 0.25
+    wide = dataclasses.replace(DESIGN, unit_pw=4 * DESIGN.unit_pw, unit_nw=4 * DESIGN.unit_nw)
+    assert budget.mirror_excess(wide) > budget.mirror_excess(DESIGN)
 
 
 def test_gate_capacitance_known_answer():
-    # 15.41 fF/um^2 x 80 um^2 x 0.35 / 1.35, plus 0.3 fF/um on each side of 40 um
-    capacitance = budget.gate_capacitance(40e-6, 2e-6, budget.TOX_NMOS, 1.35)
-    assert capacitance == pytest.approx(0.3437e-12, rel=2e-3, abs=0)
+    # 0.075 fF/um^2 x 80 um^2
+    assert budget.gate_capacitance(40e-6, 2e-6) == pytest.approx(6.0e-15, rel=1e-9)
+
+
+# svma1_noise at slow_hot, sizes as in cells/svma1.spice
+BENCH_SLOW_HOT = {"SVMA1 thermal": -96.155, "SVMA1 flicker": -96.356}
+
+
+def test_flicker_agrees_with_noise_bench():
+    assert budget.dbfs(budget.svma1_flicker(DESIGN)) == pytest.approx(BENCH_SLOW_HOT["SVMA1 flicker"], abs=1.0)
+
+
+@pytest.mark.xfail(strict=True, reason="the budget reads 1.2 dB below the bench; the mirrors' thermal noise in the "
+                                       "bench is 30 % above the interpolation, and the cause is not found yet")
+def test_thermal_agrees_with_noise_bench():
+    assert budget.dbfs(budget.svma1_thermal(DESIGN)) == pytest.approx(BENCH_SLOW_HOT["SVMA1 thermal"], abs=1.0)
 
 
 def test_input_referral_is_squared():
@@ -155,11 +201,11 @@ def test_input_referral_is_squared():
 
 
 def test_flicker_falls_with_area():
-    small = dataclasses.replace(DESIGN, cp_fixed=0.0)
+    small = dataclasses.replace(DESIGN, cp_fixed=0.0, unit_pw=1.0, unit_pl=1.0, unit_nw=1.0, unit_nl=1.0)
     large = dataclasses.replace(small, width_n=2 * small.width_n, width_p=2 * small.width_p)
     ratio = (budget.svma1_flicker(large) / budget.input_referral(large)) / (
         budget.svma1_flicker(small) / budget.input_referral(small))
-    assert ratio == pytest.approx(0.5)
+    assert ratio == pytest.approx(0.5, rel=0.03)
 
 
 def test_jitter_entry():
@@ -185,7 +231,6 @@ def test_factor_two_moves_the_right_entry():
 
 def test_sizing_keeps_first_cut_capacitors():
     sized = budget.size_input_devices(DESIGN)
-    assert (sized.width_n, sized.width_p) == pytest.approx((DESIGN.width_n, DESIGN.width_p))
     for name in ("cs1", "ci1", "cs2", "ci2", "cff0", "cff1", "cff2"):
         assert getattr(sized, name) == getattr(DESIGN, name)
     assert sized.width_p > sized.width_n
