@@ -31,8 +31,8 @@ vxp    vgpa   inpa   dc 0   ac 0.5
 vxn    vgna   inna   dc 0   ac 0.5  180
 
 vset   setp   setn   0
-rsetp  setp   vcm    1k
-rsetn  setn   vcm    1k
+rsetp  setp   vcmg   1k
+rsetn  setn   vcmg   1k
 
 xcip   vgna   outpa  cap_cmim      w=81.65u  l=81.65u mm_ok=1
 xcin   vgpa   outna  cap_cmim      w=81.65u  l=81.65u mm_ok=1
@@ -49,12 +49,19 @@ xcwn   vgna   0      cparasitic    c=20f
 * outputs without loading them.
 * The clamp is smooth, since a min/max clamp stalls the operating point at slow_cold.
 .func shift(x) {0.03*tanh(x/0.03)}
-eqip   qip    0      vol='(v(outpa) - v(outna)) / 2 + v(vcm) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
-eqin   qin    0      vol='(v(outna) - v(outpa)) / 2 + v(vcm) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
+eqip   qip    0      vol='(v(outpa) - v(outna)) / 2 + v(vcmg) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
+eqin   qin    0      vol='(v(outna) - v(outpa)) / 2 + v(vcmg) + shift((v(outpa) + v(outna)) / 2 - v(vcm))'
 xrip   vgna   qip    qip    rhigh  w=0.5u    l=676u
 xrin   vgpa   qin    qin    rhigh  w=0.5u    l=676u
 xrsp   vgpa   setp   setp   rhigh  w=0.5u    l=3380u
 xrsn   vgna   setn   setn   rhigh  w=0.5u    l=3380u
+
+* The virtual grounds' common mode has no DC path in the integrator. It is set by
+* charge, mainly that of the PMOS pair's gate capacitance to its source and bulk,
+* whose node rises from about 0.25 to 0.84 V as the amplifier wakes. The resistors
+* therefore end on vcmg, which the control block moves by the difference between
+* the switched copy's virtual grounds and the first operating point.
+vchg   vcmg   vcm    dc 0
 
 * The CMFB node gets the DC that its capacitors hold, Vcmfb0 + Vocm - VCM.
 ecm    qcm    0      vol='v(xa.xcm.ref) - v(vcm) + (v(outpa) + v(outna)) / 2'
@@ -96,6 +103,17 @@ xmrpn  vgnb   rstb   vcm    vdd    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * The differential output is stepped from -0.3 to +0.3 V (vset of -1.5 to +1.5 V)
 * and the gain is read at 10 Hz, where the capacitors are open.
 .control
+op
+let vg_first = (v(vgpa) + v(vgna)) / 2
+set firstplot = $curplot
+tran 2n 3.95u
+meas tran tail_tr find v(xb.tail) at=3.95u
+meas tran vgp_tr  find v(vgpb) at=3.95u
+meas tran vgn_tr  find v(vgnb) at=3.95u
+let charge_mv = 1000 * ((vgp_tr + vgn_tr) / 2 - {$firstplot}.vg_first)
+set tranplot = $curplot
+alter vchg dc = $&charge_mv * 1e-3
+
 setplot const
 let gain_min = 1e12
 let vod_min = 1
@@ -120,13 +138,11 @@ op
 let tail_op = v(xa.tail)
 let vgp_op = v(vgpa)
 let vgn_op = v(vgna)
-set opplot = $curplot
-
-tran 2n 3.95u
-meas tran tail_tr find v(xb.tail) at=3.95u
-meas tran vgp_tr  find v(vgpb) at=3.95u
-meas tran vgn_tr  find v(vgnb) at=3.95u
-let op_diff_mv = 1000 * max(max(abs(tail_tr - {$opplot}.tail_op), abs(vgp_tr - {$opplot}.vgp_op)), abs(vgn_tr - {$opplot}.vgn_op))
+let tail_tr = {$tranplot}.tail_tr
+let vgp_tr = {$tranplot}.vgp_tr
+let vgn_tr = {$tranplot}.vgn_tr
+let charge_mv = {$tranplot}.charge_mv
+let op_diff_mv = 1000 * max(max(abs(tail_tr - tail_op), abs(vgp_tr - vgp_op)), abs(vgn_tr - vgn_op))
 let gain_min_db = const.gain_min_db
 let vod_min = const.vod_min
 let vod_max = const.vod_max
@@ -134,6 +150,7 @@ echo "gain_min_db = $&gain_min_db"
 echo "vod_min = $&vod_min"
 echo "vod_max = $&vod_max"
 echo "op_diff_mv = $&op_diff_mv"
+echo "charge_mv = $&charge_mv"
 quit
 .endc
 
