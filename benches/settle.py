@@ -9,8 +9,12 @@ from pathlib import Path
 
 from measure import MeasureError, run_folder, run_script, settle_error_pct, worst
 
-# ngspice prints measures as "end_p3 = 2.4e-01" and may add "at= 1.2e-06" or more.
+# ngspice prints measures as "end_p12 = 2.4e-01" and may add "at= 1.2e-06" or more.
 MEASURE = re.compile(r"^\s*(end|ref)_(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+
+# Steps of the bench, input minus DAC (p12 is +1.2 V), from reset and from y1 = +-0.2 V
+STEPS = ("p12", "m12", "p09", "m09", "p03", "m03",
+         "m12_from_p02", "p12_from_m02", "p03_from_p02", "m03_from_m02")
 
 
 def read_pairs(path):
@@ -39,7 +43,13 @@ def read_pairs(path):
         raise MeasureError(f"no end_/ref_ pair for {', '.join(unpaired)}")
     if not found["end"]:
         raise MeasureError(f"{path} holds no end_/ref_ pair")
-    return {tag: (found["end"][tag], found["ref"][tag]) for tag in sorted(found["end"])}
+    missing = [tag for tag in STEPS if tag not in found["end"]]
+    if missing:
+        raise MeasureError(f"no end_/ref_ pair for the step {', '.join(missing)}")
+    unknown = sorted(set(found["end"]) - set(STEPS))
+    if unknown:
+        raise MeasureError(f"{', '.join(unknown)} is not a step of the bench")
+    return {tag: (found["end"][tag], found["ref"][tag]) for tag in STEPS}
 
 
 def main():

@@ -3,6 +3,7 @@
 # Known answers for the bench measurements and post scripts
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import subprocess
 import sys
@@ -279,20 +280,26 @@ def test_dcmean_refuses_bad_files(tmp_path, case):
 
 
 # ---------------------------------------------------------------- settle.py
-@pytest.mark.parametrize("case, worst_tag", [("settle_ok.log", "p3"), ("settle_ok_swapped.log", "n9")])
-def test_settle_worst_in_both_orders(tmp_path, case, worst_tag):
+SETTLE_STEPS = {"p12", "m12", "p09", "m09", "p03", "m03", "m12_from_p02", "p12_from_m02", "p03_from_p02", "m03_from_m02"}
+
+
+@pytest.mark.parametrize("case, worst_tag, other_tag", [("settle_ok.log", "m12_from_p02", "p12"),
+                                                        ("settle_ok_swapped.log", "p12", "m12_from_p02")])
+def test_settle_worst_in_both_orders(tmp_path, case, worst_tag, other_tag):
+    # 5 mV off in the worst step, 0.5 mV in the other, 10 uV in the rest
     (tmp_path / "run.log").write_text((CASES / case).read_text())
     done = run_post("settle.py", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    other = {"p3": "n9", "n9": "p3"}[worst_tag]
     assert found["error_pct"] == pytest.approx(2.0833333, rel=1e-5)
     assert found[f"error_pct_{worst_tag}"] == pytest.approx(2.0833333, rel=1e-5)
-    assert found[f"error_pct_{other}"] == pytest.approx(0.2083333, rel=1e-5)
-    assert set(found) == {"error_pct", "error_pct_p3", "error_pct_n9"}
+    assert found[f"error_pct_{other_tag}"] == pytest.approx(0.2083333, rel=1e-5)
+    assert found["error_pct_p12_from_m02"] == pytest.approx(0.0041667, rel=1e-4)
+    assert set(found) == {"error_pct"} | {f"error_pct_{tag}" for tag in SETTLE_STEPS}
 
 
-@pytest.mark.parametrize("case", ["settle_missing_ref.log", "settle_no_pairs.log", "settle_failed.log", None])
+@pytest.mark.parametrize("case", ["settle_missing_ref.log", "settle_missing_pair.log", "settle_no_pairs.log",
+                                  "settle_failed.log", None])
 def test_settle_refuses(tmp_path, case):
     if case:
         (tmp_path / "run.log").write_text((CASES / case).read_text())
@@ -301,7 +308,97 @@ def test_settle_refuses(tmp_path, case):
     assert "error_pct" not in done.stdout
 
 
+def test_settle_names_the_missing_step(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "settle_missing_pair.log").read_text())
+    assert "p12_from_m02" in run_post("settle.py", tmp_path).stderr
+
+
+def test_settle_refuses_an_unknown_step(tmp_path):
+    text = (CASES / "settle_ok.log").read_text()
+    extra = "end_p06_from_p02    =  1.800000e-01\nref_p06_from_p02    =  1.800000e-01\n"
+    (tmp_path / "run.log").write_text(text + extra)
+    assert run_post("settle.py", tmp_path).returncode != 0
+
+
 def test_settle_refuses_conflicting_repeats(tmp_path):
     text = (CASES / "settle_ok.log").read_text()
-    (tmp_path / "run.log").write_text(text + text.replace("2.350000e-01", "2.390000e-01"))
+    (tmp_path / "run.log").write_text(text + text.replace("2.395000e-01", "2.390000e-01"))
     assert run_post("settle.py", tmp_path).returncode != 0
+
+
+def test_settle_accepts_equal_repeats(tmp_path):
+    text = (CASES / "settle_ok.log").read_text()
+    (tmp_path / "run.log").write_text(text + text)
+    done = run_post("settle.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["error_pct"] == pytest.approx(2.0833333, rel=1e-5)
+
+
+# ---------------------------------------------------------------- noise.py
+def write_spectra(path, gain=1.25, flicker=1e-12, white=1e-16, bench=1e-14, words=None):
+    """A noise1 plot as wrdata writes it: an input flicker source, an input thermal source and a bench resistor."""
+    frequency = np.logspace(0, 9, 181)
+    flicker_out = np.sqrt(flicker / frequency) * gain
+    white_out = np.full_like(frequency, math.sqrt(white))
+    bench_out = np.full_like(frequency, math.sqrt(bench))
+    output = np.sqrt(flicker_out**2 + white_out**2 + bench_out**2)
+    names = words or ["frequency", "frequency", "inoise_spectrum", "onoise_n.xa.xmi1.nsg13_lv_nmos_flicker",
+                      "onoise_n.xa.xmi1.nsg13_lv_nmos_flicker", "onoise_n.xa.xmi1.nsg13_lv_nmos_idid",
+                      "onoise_n.xrip.nr1_body", "thermal", "noise", "onoise_spectrum"]
+    columns = [frequency, frequency, output / gain, flicker_out, 0 * frequency, white_out, bench_out, output]
+    lines = [" " + " ".join(names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_known_answer(tmp_path):
+    write_spectra(tmp_path / "spectra.txt")
+    done = run_post("noise.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # 1e-12 ln(1000) V^2 at the input, times (5 x 0.25)^2, over 0.18 V^2
+    assert found["flicker_dbfs"] == pytest.approx(10 * math.log10(1e-12 * math.log(1000) * 1.5625 / 0.18), abs=0.02)
+    # 1e-16 V^2/Hz over 1 GHz at the output, over 1.25^2 and 128, times 1.5625
+    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(1e-7 / 128 / 0.18), abs=0.02)
+    assert found["referral_db"] == pytest.approx(10 * math.log10(1.5625), abs=1e-3)
+    assert found["flicker_input_pct"] == pytest.approx(100)
+    assert 0 < found["bench_pct"] < 100
+
+
+def test_noise_gain_moves_the_entries(tmp_path):
+    write_spectra(tmp_path / "spectra.txt", gain=1.5)
+    found = figures(run_post("noise.py", tmp_path).stdout)
+    assert found["referral_db"] == pytest.approx(10 * math.log10(2.5**2), abs=1e-3)
+    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(1e-7 / 2.25 / 128 * 6.25 / 0.18), abs=0.02)
+
+
+def test_noise_extracted_names_count_as_one_group(tmp_path):
+    # The same spectra with the amplifier device renumbered, as an extraction leaves it
+    write_spectra(tmp_path / "spectra.txt")
+    spectra = tmp_path / "spectra.txt"
+    spectra.write_text(spectra.read_text().replace("xa.xmi1.", "xa.x17."))
+    found = figures(run_post("noise.py", tmp_path).stdout)
+    assert found["flicker_dbfs"] == pytest.approx(10 * math.log10(1e-12 * math.log(1000) * 1.5625 / 0.18), abs=0.02)
+    assert found["flicker_drawn_pct"] == pytest.approx(100)
+    assert "flicker_input_pct" not in found
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_row", "no_device", "low_gain"])
+def test_noise_refuses(tmp_path, damage):
+    path = tmp_path / "spectra.txt"
+    if damage == "garbled":
+        write_spectra(path)
+        path.write_text(path.read_text().replace("e-", "x-", 3))
+    elif damage == "short_row":
+        write_spectra(path)
+        lines = path.read_text().splitlines()
+        lines[5] = " ".join(lines[5].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "no_device":
+        write_spectra(path, words=["frequency", "frequency", "inoise_spectrum", "onoise_rx_thermal",
+                                   "onoise_ry_thermal", "onoise_rz_thermal", "onoise_rw_thermal", "onoise_spectrum"])
+    elif damage == "low_gain":
+        write_spectra(path, gain=1.1)
+    done = run_post("noise.py", tmp_path)
+    assert done.returncode != 0
+    assert "noise:" in done.stderr
