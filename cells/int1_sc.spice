@@ -36,8 +36,19 @@ xm20  rp     P2B   VGN    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xm21  VGN    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ clears Ci1 within 0.4 us, slow corner
 xm22  VGN    RSTB  VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
-xc1   rp     lp    cap_cmim  w=36.51u  l=36.51u  mm_ok=1  $ Cs1 2 pF, kT/C share of the budget
-xc2   VGN    OUTP  cap_cmim  w=81.65u  l=81.65u  mm_ok=1  $ Ci1 10 pF, a1 = 0.2
+* Unit capacitors of 1 pF, one instance per drawn unit
+xc1a  rp     lp    cap_cmim  w=25.77u  l=25.77u  mm_ok=1  $ Cs1 2 pF, kT/C share of the budget
+xc1b  rp     lp    cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2a  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1  $ Ci1 10 pF, a1 = 0.2
+xc2b  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2c  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2d  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2e  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2f  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2g  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2h  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2i  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc2j  VGN    OUTP  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
 
 * ---------------------------------------------------------------- negative side
 xm23  INN    P1D   ln     VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
@@ -51,19 +62,17 @@ xm30  rn     P2B   VGP    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xm31  VGP    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2
 xm32  VGP    RSTB  VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
-xc3   rn     ln    cap_cmim  w=36.51u  l=36.51u  mm_ok=1
-xc4   VGP    OUTN  cap_cmim  w=81.65u  l=81.65u  mm_ok=1
-
-* ---------------------------------------------------------------- wire loads
-* Top plates face the virtual grounds, so the bottom plates (Metal2 over the
-* substrate, about 2 % of each capacitor) load driven nodes only.
-xw1   lp     VSS   cparasitic  c=45f
-xw2   ln     VSS   cparasitic  c=45f
-xw3   rp     VSS   cparasitic  c=15f
-xw4   rn     VSS   cparasitic  c=15f
-xw5   VGN    VSS   cparasitic  c=30f
-xw6   VGP    VSS   cparasitic  c=30f
-xw7   OUTP   VSS   cparasitic  c=210f
-xw8   OUTN   VSS   cparasitic  c=210f
+xc3a  rn     ln    cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc3b  rn     ln    cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4a  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4b  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4c  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4d  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4e  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4f  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4g  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4h  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4i  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
+xc4j  VGP    OUTN  cap_cmim  w=25.77u  l=25.77u  mm_ok=1
 
 .ends int1_sc
