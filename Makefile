@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime clean
+.PHONY: setup run test pytest signoff budget cputime crossings layout plot clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -29,8 +30,16 @@ run: setup
 budget: setup
 	$(PYTHON) -m model.budget
 
+# ---------------------------------------------------------------- layout
+# The first integrator is drawn by script; no GDS is committed.
+layout:
+	$(PYTHON_EXE) layout/int1.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # ---------------------------------------------------------------- tests
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +63,23 @@ cputime:
 	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner --samples 0 \
 	      --at vin_fs=0.5 --at en_toggle=0 -j 1 --out build/cputime_$$corner | tail -n 2; \
 	done
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench once at the crossings that the ranges allow, outside
+# CI. Every run's output, failures too, lands in build/crossings/.
+CROSSING_BENCHES := svma1_gain svma1_loop int1_settle svma2_loop ffsum comparator_offset clkgen
+CROSSINGS := fast_hot:temp=-20 fast_hot:vdd=1.08 slow_hot:vdd=1.32 \
+             fast_mos_slow_passives: slow_mos_fast_passives:
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  echo "$$bench $${crossing%%:*} $${crossing#*:}"; done; done | \
+	xargs -P 4 -L 1 sh -c 'tag=$$0_$$1_$$(echo $$2 | tr = _); \
+	  signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 $${2:+--at $$2} \
+	    --out build/crossings/$$tag > build/crossings/$$tag.txt 2>&1; \
+	  echo "== $$0 $$1 $$2 (exit $$?)"; grep -E "^row|not measured|error" build/crossings/$$tag.txt' \
+	| tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

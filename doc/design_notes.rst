@@ -55,6 +55,61 @@ uses those. The larger inputs lower beta. With them, ``svma1_loop`` reads
 (``signoff sim`` of both benches at four corners, after the bench fix of
 Section 2.5).
 
+1.5 SVMA1 flicker noise above its budget
+----------------------------------------
+
+The ``.noise`` bench of SVMA1 in its P2 configuration (``svma1_noise``) read
+-91.4 dBFS of flicker noise at the modulator input at slow_hot with the
+first sizes, against the budget's -96 dBFS. The budget had counted the
+input pairs alone, while the bench put 28 % of the flicker noise there, 41 %
+in the mirror diodes, 22 % in the output composites and 9 % in the
+cascodes. The budget now counts every device group, and the devices were
+enlarged: input pairs to 80/2 um (NMOS) and 186/2 um (PMOS), the PMOS mirror
+unit from 2/1.5 um to 4/3 um and the NMOS unit from 1/3 um to 1.4/4.2 um, at
+the width-to-length ratios of the bias block's units. The bench then reads
+-96.2 dBFS (thermal) and -96.4 dBFS (flicker) at slow_hot. The larger input
+pairs load the tail nodes inside the common-mode loop, and its phase margin
+fell from 73 to 58 deg at slow_hot.
+
+1.6 Common-mode margin after the input resize
+---------------------------------------------
+
+The larger input pairs of Section 1.5 took the common-mode phase margin of
+``svma1_loop`` from 73 deg to between 52 and 58 deg over the corners, and to
+46.8 deg at fast_hot and -20 C. The CMFB reference diode ``xmb`` and its
+matched drive ``xmf`` were changed from 6/1 um to 1/3 um, which puts them in
+strong inversion and lowers the gain of the common-mode loop. The bench then
+reads 68.6 to 71.1 deg over the four corners.
+
+1.7 Slewing after wake-up is set by the input pairs
+---------------------------------------------------
+
+``int1_settle`` now also steps from y1 = +-0.2 V. On the -1.2 V step from
++0.2 V the virtual grounds open 0.45 V apart and take 462 ns at typical to
+come back within 20 mV, with a peak differential output current of 2.6 uA,
+below the 4 uA tail. The PMOS pair's source and bulk node falls to about
+0.24 V while SVMA1 is off and must follow the virtual grounds back up at
+wake-up, so about 1 uA of the PMOS tail charges its 4 pF instead of reaching
+the pair, and the CMFB trims the NMOS tail to match. The mirrors then deliver
+about 1.0 (NMOS) and 0.75 (PMOS) of their input, because the output
+composites sit near triode under the cascode bias. A larger kz was tried at
+slow_hot (1.67, 2, 3 and 7): every ratio that slewed clearly faster either
+took the differential margin below 56 deg (below 45 deg from kz = 3 at
+fast_hot) or the thermal noise entry above its -96 dBFS target, since it
+lowers the pole of the mirror diodes and widens the noise bandwidth. kz stays
+at 1. Every step still settles within 0.006 % (``int1_settle`` at four
+corners), so the slewing costs no row. Holding or precharging the PMOS pair's
+source while SVMA1 is off would remove the cause and is not made yet.
+
+1.8 Incomplete reset in the settling bench after the resize
+-----------------------------------------------------------
+
+After the input resize the virtual grounds carry more capacitance, and the
+bench's 430 ns reset left about 40 % of Ci1's charge at slow_hot (the -1.2 V
+step ended at -0.146 V instead of -0.24 V). The reset of each frame now
+overlaps P1, which leaves about 1 % at slow_hot. Both copies of the bench
+carry the same residue, so the error figure is not affected.
+
 2. Benches and simulator
 ========================
 
@@ -124,3 +179,93 @@ with 9 significant digits, and steps at logic edges near 300 us are finer
 than that resolves, so neighbouring rows printed the same time. The deck now
 sets ``numdgt=15`` before ``wrdata``, and the monotonic check of
 ``read_wrdata`` is kept.
+
+2.7 Cost and stops of the whole-modulator transient
+---------------------------------------------------
+
+One ``modulator_dc`` run took 964 s of CPU at typical (README, CPU
+records), against an aim of 180 s. Three causes were separated with runs of
+the ``clkgen`` and ``modulator_dc`` decks written by ``signoff sim`` and
+rerun by hand in scratch folders with changed options. None of those scratch
+decks is kept.
+
+*Where the time goes.* ngspice's own accounting (``rusage``) of a 45 us
+``modulator_dc`` run at typical gave 63.7 s of device loading out of 71.7 s,
+and 3.6 s of matrix factoring, for 50,398 iterations. The cost is therefore
+the count of Newton iterations times the 335 PSP evaluations in each, and
+the sparse solver does not matter. In a run with no step limit, 520 of the
+595 time points of a clock cycle lay within 100 ns after the two CLK edges,
+where the clock generator's delay chain, the delayed phases and the
+comparator switch one after another.
+
+*Why larger steps stop.* With ``set ngdebug`` the stop reads
+'non-convergence, node vcm is nan', so the whole solution is NaN and the
+node named is only the first one that the check reaches. A floating-point
+trap (invalid operation made to raise a signal) caught exactly one invalid
+operation, inside the evaluation function of the kit's PSP model, in the
+last second before each stop. The iterate at that moment held node voltages
+of 1e9 to 1e16 V: the Newton iteration had run away. A hook on the model's
+evaluation counted iterates beyond 3 V in about 5 % of all Newton
+iterations of a plain ``clkgen`` run (6,183 of 136,070 at typical), at
+every clock edge, on different devices each time (``xm52`` and ``xm47`` of
+the clock generator, ``xm11`` of ``int2_sc``). Almost all recover. The PSP
+model as compiled for ngspice limits no junction or gate voltage between
+iterations, and ngspice's OSDI interface evaluates each retried step from
+the last iterate of the failed one (``prev_solve`` is the previous
+right-hand side), so once one evaluation returns NaN every smaller step
+fails too. The runaway starts where a step of several nanoseconds spans a
+threshold crossing and the buffers behind it, which happens after the
+linear ramps of the delay elements, where the truncation error is nil and
+the step doubles up to the crossing.
+
+*Attempts.* Each was run at the four corners of the sign-off configuration.
+
+1. One femtofarad on every internal node of the clock generator (46 nodes),
+   with no step limit: the count of iterates beyond 3 V did not fall (4,496
+   against 6,183 at typical) and the stops moved to other cycles.
+2. No step limit, ``reltol=1e-3`` or ``1e-4``, maximum step 200 ns: every
+   whole-modulator run stopped, between 1.7 and 64.6 us.
+3. A bench source whose corners force time points every 2 ns for 120 ns
+   after each clock edge and every 10 ns on the supply ramp, ``reltol=1e-3``:
+   slow_cold, slow_hot and fast_hot completed in 294, 290 and 315 s; typical
+   stopped at 187.6 us. With a 5 ns grid, slow_cold and fast_hot stopped at
+   19.7 and 74.4 us.
+
+The deck keeps its 2 ns step limit and the tight tolerances of Section 2.2,
+which have completed every run since, and the run-time aim is missed. A
+change of model or simulator is outside the project. A clock generator with
+fewer transistors and no linear ramps would shorten each iteration but not
+remove the runaways, and is not made yet.
+
+2.8 Integrated noise summary of the kit transistors
+---------------------------------------------------
+
+The per-device summary that ngspice integrates itself (``setplot noise2``)
+gave an in-band thermal part eleven times that of the spectrum it was
+integrated from, and the same per-device split as the flicker part. The
+``svma1_noise`` deck therefore writes every source's spectrum with
+``wrdata``, and ``noise.py`` integrates it.
+
+2.9 Phase margin read a turn too high
+-------------------------------------
+
+``svma1_loop`` at slow_hot and 1.32 V printed a common-mode phase of 253 deg
+at the unity-gain frequency and a margin of 433 deg, and the differential
+margin was then taken as the least. Both loop benches now wrap the phase into
+(-360, 0] before the margin is read, and a margin outside 0 to 180 deg takes
+``pm_deg`` 1000 deg down, so that the row fails.
+
+2.10 Operating point of the SVMA1 small-signal benches
+------------------------------------------------------
+
+After the resize, the operating point of ``svma1_gain`` and ``svma1_loop``
+differed from the transient by 22 to 39 mV. The difference was the common
+mode of the virtual grounds (0.5534 V in the transient against 0.5145 V at
+slow_hot), while the tail gate agreed within 2 mV. The virtual grounds have
+no DC path in the integrator, and their level is set by charge, mainly that
+of the PMOS pair's gate capacitance as its source rises from about 0.24 V to
+0.84 V at wake-up. The bench resistors now end on a node that the control
+block moves by the common-mode difference measured in the switched copy's
+transient before the operating point is taken. The common mode of the
+virtual grounds is therefore taken from the transient by construction, and
+``op_diff_mv`` checks the tail gate and the differential virtual grounds.

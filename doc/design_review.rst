@@ -155,3 +155,65 @@ Its cases are listed below.
        relative to the 0.24 V output step.
      - ``tests/test_measure.py`` with errors of either sign.
      - fixed
+
+4. Review of the first cut on transistors (D1 to D5)
+====================================================
+
+The whole modulator on transistors was read cell by cell and run at
+typical, and the short benches were run at the crossings. The cases found
+are listed below. Status figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - ``make run`` calls ``make setup``, whose pydsm build needs Debian's
+       libopenblas-dev, which only ``.ci/run`` installed, so neither README
+       command worked on a fresh machine.
+     - blocks
+     - ``make setup`` installs the missing system packages (make, time,
+       libopenblas-dev) before the Python packages.
+     - ``make setup`` on a machine without libopenblas-dev and pydsm.
+     - fixed; ``make setup`` installed libopenblas-dev and built pydsm in
+       40 s on this machine, which had neither
+   * - D2
+     - ``svma1_loop`` at slow_hot and 1.32 V read a common-mode margin of
+       433 deg, and the least margin then hid that loop.
+     - row
+     - Phase wrapped into (-360, 0] before the margin is read, in both loop
+       benches; a margin outside 0 to 180 deg fails the row.
+     - ``svma1_loop`` and ``svma2_loop`` at the crossings.
+     - STATUS_D2
+   * - D3
+     - SVMA1 wakes as Cs1's charge arrives, slews back almost linearly near
+       its tail current, and its settling was measured from reset only.
+     - margin
+     - STATUS_D3_FIX
+     - ``int1_settle`` with steps from y1 = +-0.2 V, printing
+       ``wake_boost``, at four corners.
+     - STATUS_D3
+   * - D4
+     - One whole-modulator run costs 964 s of CPU against 180 s; larger
+       steps stop with 'timestep too small'.
+     - margin
+     - Cause found (design notes, Section 2.7): a Newton runaway in the
+       PSP model at clock events, which ngspice cannot recover from. Three
+       attempts recorded there; the 2 ns step limit is kept.
+     - ``make cputime`` at typical and slow_cold; CPU time of one CI run.
+     - STATUS_D4
+   * - D5
+     - SVMA1's flicker noise was 5 to 7 dB above the budget, which counted
+       the input pairs only.
+     - margin
+     - The budget counts every device group of SVMA1; SVMA1 resized
+       (design notes, Section 1.5).
+     - ``svma1_noise`` at slow_hot with its own rows; ``tests/test_budget.py``
+       against the bench.
+     - STATUS_D5
