@@ -31,9 +31,17 @@ budget: setup
 	$(PYTHON) -m model.budget
 
 # ---------------------------------------------------------------- layout
-# The first integrator is drawn by script; no GDS is committed.
+# The first integrator is drawn by script; no GDS is committed. The whole-modulator
+# benches simulate the drawn leaves from Magic's extraction with the fingers of each
+# device merged, which keeps their count of model evaluations that of the schematic.
+DRAWN := svma1 int1_sc
+
 layout:
 	$(PYTHON_EXE) layout/int1.py
+	signoff extract layout/drawn.toml $(DRAWN) --out build/extract --to build/magic
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
