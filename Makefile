@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime crossings layout plot clean
+.PHONY: setup run test pytest signoff budget cputime crossings gds layout plot clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -36,14 +36,16 @@ budget: setup
 # device merged, which keeps their count of model evaluations that of the schematic.
 DRAWN := svma1 int1_sc
 
-layout:
+gds:
 	$(PYTHON_EXE) layout/int1.py
+
+layout: gds
 	signoff extract layout/drawn.toml $(DRAWN) --out build/extract --to build/magic
 	@for cell in $(DRAWN); do \
 	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-plot: layout
+plot: gds
 	$(PYTHON_EXE) layout/plot.py
 
 # ---------------------------------------------------------------- tests
