@@ -269,3 +269,21 @@ block moves by the common-mode difference measured in the switched copy's
 transient before the operating point is taken. The common mode of the
 virtual grounds is therefore taken from the transient by construction, and
 ``op_diff_mv`` checks the tail gate and the differential virtual grounds.
+
+2.11 Extracted SVMA1 three times as costly as its schematic
+-----------------------------------------------------------
+
+Magic writes every finger of a drawn transistor as a device of its own, so
+the extracted SVMA1 held 158 transistors against the schematic's 46 (the
+input pairs alone 80, as single fingers of the interdigitated units, with
+the dummies), and the extracted ``int1_sc`` 52 against 32. With them, one
+``modulator_dc`` run at typical took 1,688 s of CPU (``make cputime``
+while a sign-off run shared the cores) and the sign-off run's whole-modulator
+runs reached the bench time-out of 30 minutes. ``layout/merge_fingers.py``
+now merges parallel fingers (same gate, bulk, model and length, drain and
+source in either order) into one device with the summed width, areas and
+perimeters, and drops dummies and capacitors whose plates share a net.
+The whole-modulator benches simulate that netlist (``extracted`` keys of the
+sign-off configuration), which holds 46 and 32 transistors again and every
+wiring capacitor of the extraction. The drawn integrator's own configuration
+still simulates Magic's netlist as written.
