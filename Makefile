@@ -55,11 +55,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. OPEN (all failures pending) exits 0; FAIL exits 1.
+# The configurations run side by side, since the drawn integrator's few runs would
+# otherwise leave most cores idle, and their logs are printed in turn.
 signoff:
-	@status=0; \
+	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  set -- $$pids; pid=$$1; shift; pids="$$*"; \
+	  wait $$pid || status=1; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending (open items)"; \
 	cat signoff/pending; \
@@ -79,14 +86,14 @@ cputime:
 # CI. Every run's output, failures too, lands in build/crossings/.
 CROSSING_BENCHES := svma1_gain svma1_loop int1_settle svma2_loop ffsum comparator_offset clkgen
 CROSSINGS := fast_hot:temp=-20 fast_hot:vdd=1.08 slow_hot:vdd=1.32 \
-             fast_mos_slow_passives: slow_mos_fast_passives:
+             fast_mos_slow_passives:- slow_mos_fast_passives:-
 
 crossings: setup
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
 	  echo "$$bench $${crossing%%:*} $${crossing#*:}"; done; done | \
 	xargs -P 4 -L 1 sh -c 'tag=$$0_$$1_$$(echo $$2 | tr = _); \
-	  signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 $${2:+--at $$2} \
+	  signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 $$(test "$$2" = - || echo --at $$2) \
 	    --out build/crossings/$$tag > build/crossings/$$tag.txt 2>&1; \
 	  echo "== $$0 $$1 $$2 (exit $$?)"; grep -E "^row|not measured|error" build/crossings/$$tag.txt' \
 	| tee build/crossings/summary.txt
