@@ -52,8 +52,10 @@ Results section, and the budget figures from ``make budget``.
      - blocks
      - ``int1_layout`` (no colon) stays in ``signoff/pending`` until the first
        integrator is drawn; every matched ``cap_cmim`` sets ``mm_ok=1``.
-     - Pending list of this revision.
-     - open, listed
+     - ``signoff run signoff/int1.toml``: DRC, LVS, extraction and the
+       settling row on the drawn ``int1``.
+     - fixed; SIGNOFF PASS for ``int1`` in the CI run of 387b58f, worst
+       settling 0.0109 % at slow_cold
    * - R3
      - Settling budgeted for a single pole at typical; at slow_hot with 45 deg
        of PM slewing and settling need 2.55 us against 1.8 us.
@@ -61,7 +63,7 @@ Results section, and the budget figures from ``make budget``.
      - Targets at slow_hot: loop unity-gain frequency of at least 1 MHz and PM
        of at least 65 deg; SVMA1 share raised to 10 uA.
      - ``int1_settle`` and ``svma1_loop`` at slow_hot.
-     - met at slow_hot: 2.61 MHz and 77.4 deg (``svma1_loop``), 0.020 % (``int1_settle``)
+     - partly met at slow_hot on the extracted SVMA1: 1.92 MHz and 61.2 deg (``svma1_loop``, 65 deg missed by 3.8 deg), 0.0039 % (``int1_settle``), CI run of 387b58f
    * - R4
      - Against the ideal step the settling row needs 68 dB of gain.
      - row
@@ -92,7 +94,7 @@ Results section, and the budget figures from ``make budget``.
      - Bench-side kit resistors (RC of at least 10 us) or transient
        measurement; operating point against transient within 5 mV.
      - ``svma1_gain``, ``svma1_loop``, ``svma2_loop`` print ``op_diff_mv``.
-     - ``svma2_loop`` within 5 mV; the SVMA1 benches read 6.3 to 9.0 mV, listed; the AC against step check is not run yet
+     - met; 0.13 to 1.24 mV over four corners (CI run of 387b58f), with the virtual grounds' common mode taken from the transient by construction (design notes, Section 2.10); the AC against step check is not run yet
    * - R8
      - SVMA1's folded thermal noise holds only with a mirror ratio near 1.
      - margin
@@ -100,7 +102,7 @@ Results section, and the budget figures from ``make budget``.
        at or below 1.5.
      - ``model/budget.py``; ``.noise`` of SVMA1 against the budget (with the
        model, not yet built).
-     - budget entry computed (-94.8 dBFS at kb = 1.5, 1.2 dB short of its target); ``.noise`` comes with the model, listed
+     - ``svma1_noise`` bench built; its flicker entry agrees with the budget within 0.9 dB, its thermal entry is 1.2 dB above the budget (listed miss in ``tests/test_budget.py``)
    * - R9
      - The 64-bit triangle-weighted mean has a residue of up to 0.006 FS
        that depends on the start, over the 0.01 FS agreement limit between
@@ -190,15 +192,15 @@ are listed below. Status figures name their runs.
      - Phase wrapped into (-360, 0] before the margin is read, in both loop
        benches; a margin outside 0 to 180 deg fails the row.
      - ``svma1_loop`` and ``svma2_loop`` at the crossings.
-     - STATUS_D2
+     - fixed; at slow_hot and 1.32 V ``svma1_loop`` reads 59.2 deg and ``svma2_loop`` 77.8 deg (doc/crossings.rst); fast and cold not rerun with the final cells
    * - D3
      - SVMA1 wakes as Cs1's charge arrives, slews back almost linearly near
        its tail current, and its settling was measured from reset only.
      - margin
-     - STATUS_D3_FIX
+     - Steps from y1 = +-0.2 V added, and the wake-up slew and output current printed. A larger kz cost margin or thermal noise and was not kept (design notes, Section 1.7).
      - ``int1_settle`` with steps from y1 = +-0.2 V, printing
        ``wake_boost``, at four corners.
-     - STATUS_D3
+     - steps run; every step within 0.013 % at four corners on the extracted leaves (CI run of 387b58f); slewing of 430 to 570 ns remains, cause recorded, listed
    * - D4
      - One whole-modulator run costs 964 s of CPU against 180 s; larger
        steps stop with 'timestep too small'.
@@ -207,7 +209,7 @@ are listed below. Status figures name their runs.
        PSP model at clock events, which ngspice cannot recover from. Three
        attempts recorded there; the 2 ns step limit is kept.
      - ``make cputime`` at typical and slow_cold; CPU time of one CI run.
-     - STATUS_D4
+     - missed, cause and three attempts recorded; 1,392 s at typical (README, CPU records); slow_cold and the CI run not measured in this revision
    * - D5
      - SVMA1's flicker noise was 5 to 7 dB above the budget, which counted
        the input pairs only.
@@ -216,4 +218,4 @@ are listed below. Status figures name their runs.
        (design notes, Section 1.5).
      - ``svma1_noise`` at slow_hot with its own rows; ``tests/test_budget.py``
        against the bench.
-     - STATUS_D5
+     - fixed at slow_hot: -96.2 dBFS thermal and -96.3 dBFS flicker on the extracted SVMA1; flicker budget within 0.9 dB of the bench, thermal budget 1.2 dB optimistic (a listed miss in ``tests/test_budget.py``); thermal -95.1 dBFS at fast_hot, not a row

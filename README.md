@@ -13,7 +13,7 @@ signal band is 1 kHz. Both integrators use a switched variable-mirror amplifier
 integrator samples, so no series switch sits at an amplifier output. A passive
 capacitor network at the comparator forms the feedforward sum, and a StrongARM
 comparator with an SR latch gives the bitstream. A sinc3 decimator by 32 is
-planned in SystemVerilog.
+planned in SystemVerilog. The first integrator is drawn with klayout.db.
 
 ## 1. Block diagram
 
@@ -73,53 +73,67 @@ budget (`model/budget.py`, run with `make budget`).
 
 ## 4. Results
 
-The table below gives the worst figure of each row over the corners it runs
-at (typical; slow and cold at 1.08 V; slow and hot at 1.08 V; fast and hot at
-1.32 V). Every figure is from transistor schematics with estimated wire
-loads, from the sign-off run of this revision (`make test`, whose report is
-build/signoff/modulator/report.json, run by `.ci/run` on a clean clone).
-None is from an extracted layout yet. That run ended SIGNOFF OPEN, so every
-failure stands in `signoff/pending` and nothing is signed off yet.
+The first integrator (`svma1` with its CMFB, and `int1_sc` with a
+common-centroid array of 1 pF units) is drawn by `layout/int1.py` and passes
+the kit's DRC and LVS as one cell, `int1`, in `signoff/int1.toml`. The
+whole-modulator benches simulate the drawn leaves from their extraction, with
+the fingers of each device merged (`layout/merge_fingers.py`), and every other
+block from its schematic with estimated wire loads. The layout is shown in
+`doc/int1_layout.png`, written by `make plot`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| SVMA1 open-loop DC gain over +-0.3 V output | at least 46 dB | 52.1 dB | fast_hot | met |
-| First integrator settling, full-scale step, after waking | at most 0.05 % | 0.020 % | slow_hot | met |
-| SVMA1 loop phase margin (differential and common mode) | at least 45 deg | 70.9 deg | fast_hot | met |
-| SVMA2 loop phase margin (differential and common mode) | at least 45 deg | 74.4 deg | fast_hot | met |
-| Bitstream mean error at +0.5 FS, every corner | at most 0.02 FS | 0.000 FS | all four | met |
-| Bitstream mean error at +0.5 FS, 16 mismatch samples | at most 0.02 FS | 0.0038 FS | typical | met |
-| Bitstream mean error at -0.5, 0 and +0.5 FS | at most 0.02 FS | 0.000 FS | typical | met |
-| Supply current at 1.2 V and 27 C | at most 25 uA | 15.4 uA | typical | met |
-| Undecided DOUT samples at zero input, from the ramp and with EN toggled | 0 | 0 | typical | met |
-| SVMA1 input offset, 3 sigma of 16 samples | reported | 2.0 mV | typical | reported |
-| Comparator input offset, 3 sigma of 16 samples | reported | 10.4 mV | typical | reported |
-| Feedforward weights y1/u and y2/u (5 and 10) | 4.5 to 5.5, 9 to 11 | 4.93, 9.90 | slow_cold, fast_hot | met |
-| Clock non-overlap, P1 to P2 and P2 to P1 | at least 10 ns | 38.4 ns | fast_hot | met |
-| SVMA1 bench operating point against its transient | at most 5 mV | 9.0 mV | slow_hot | missed, pending |
+The table below gives the worst figure of each row over the corners it ran
+at, from the clean-clone run of `.ci/run` on commit 387b58f (report
+build/signoff/NAME/report.json and the run folders of that run). That run
+was still going when these figures were read. Its `int1` configuration had
+ended SIGNOFF PASS, and of the modulator configuration the rows below had
+run, at the corners or samples named. Rows not in the table had not run yet.
 
-In that run the SVMA1 loop had a unity-gain frequency of 2.61 MHz at slow_hot,
-the design target being at least 1 MHz with 65 deg of phase margin there.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Drawn first integrator settling, ten steps from reset and from +-0.2 V (`int1`) | at most 0.05 % | 0.0109 % | slow_cold | extracted int1 | met |
+| First integrator settling, the same steps | at most 0.05 % | 0.0128 % | slow_cold | extracted leaves | met |
+| SVMA1 open-loop DC gain over +-0.3 V output | at least 46 dB | 55.5 dB | slow_hot | extracted SVMA1 | met |
+| SVMA1 loop phase margin (differential and common mode) | at least 45 deg | 56.4 deg | slow_cold | extracted SVMA1 | met |
+| SVMA2 loop phase margin | at least 45 deg | 76.8 deg | slow_cold | schematic | met |
+| SVMA1 and SVMA2 bench operating point against the transient | at most 5 mV | 1.24 mV | slow_cold | extracted SVMA1 | met |
+| Bitstream mean error at +0.5 FS, four corners | at most 0.02 FS | 0.0019 FS | typical, slow_hot, fast_hot | extracted leaves | met |
+| Bitstream mean error at +0.5 FS, mismatch samples 1 to 4 | at most 0.02 FS | 0.0019 FS | typical | extracted leaves | met so far |
+| Supply current at +0.5 FS (the row is taken at 0 FS) | reported here | 15.5 uA | typical | extracted leaves | not the row's run |
+
+In that run the SVMA1 loop had a unity-gain frequency of 1.92 MHz and a least
+margin of 61.2 deg at slow_hot, against the design target of 1 MHz and
+65 deg, so the margin target is missed by 3.8 deg while the row is met. On
+the steps from +-0.2 V SVMA1 slews for 430 to 570 ns after waking, with a
+peak output current of 2.4 to 2.6 uA (design notes, Section 1.7).
+
+SVMA1's noise at the modulator input, from `signoff sim signoff/modulator.toml
+svma1_noise --corner slow_hot` on the extracted SVMA1, is -96.2 dBFS thermal
+and -96.3 dBFS flicker, against -96 dBFS each. It is a `.noise` estimate of
+the amplifier in its P2 configuration, since ngspice has no periodic noise
+analysis. The crossings that ran are in doc/crossings.rst, and one of them
+misses the settling limit (slow and hot at 1.32 V, 0.067 %).
 
 Rows of the specification that are not built yet (the model, the agreement
 between model and transistors, the decimator and its flow) stand in
-`signoff/pending` with the reasons, as do the parts not built (the drawn first
-integrator, the planted faults and the datasheet).
+`signoff/pending` with the reasons, as do the parts not built (the model's
+and the decimator's planted faults and the datasheet).
 
 The single-thread CPU time of one whole-modulator run is given below.
 
-| Run | Corner | CPU time (one thread) |
+| Run | Netlist | CPU time (one thread) |
 |---|---|---|
-| `modulator_dc`, +0.5 FS, 80 cycles | typical | 964 s |
-| `modulator_dc`, +0.5 FS, 80 cycles | slow_cold | 970 s |
-| whole CI run (`.ci/run`), all benches on 8 cores | all | 25 212 s (63 min wall) |
+| `modulator_dc`, +0.5 FS, typical, before this revision | schematic | 964 s |
+| `modulator_dc`, +0.5 FS, slow_cold, before this revision | schematic | 970 s |
+| `modulator_dc`, +0.5 FS, typical (`make cputime`, tree of commit e835ce6) | extracted leaves, fingers merged | 1,392 s |
+| `modulator_dc`, +0.5 FS, typical (`make cputime`, commit 86246a1) | extracted leaves as Magic writes them | 1,688 s |
+| whole CI run, before this revision | schematic | 25,212 s (63 min wall) |
 
-Both `modulator_dc` figures were measured with `/usr/bin/time` around
-`signoff sim` (the `make cputime` commands run side by side), and the CI
-figure around `.ci/run` on a clean clone. A whole-modulator run takes about
-16 minutes of CPU, over five times the aim of 3 minutes. An earlier run at
-typical, before the 2 ns step limit and the tight truncation tolerance were
-set (design notes, Section 2.2), took 526 s, which also misses the aim.
+The figures were measured with `/usr/bin/time` around `signoff sim`, while
+other runs shared the cores. The slow_cold run of `make cputime` and the CPU
+time of a whole CI run of this revision were not measured. The aim of 180 s
+is missed. The cause, a Newton runaway in the kit's PSP model at clock
+events that ngspice cannot recover from, and three attempts to remove the
+step limit are in the design notes, Section 2.7.
 
 ## 5. Use
 
@@ -137,6 +151,10 @@ The second runs the Python tests and `signoff run` on each configuration in
 make run
 make test
 ```
+
+`make test` draws the first integrator (`make layout`) before the sign-off
+runs, which need its GDS and extraction under build/. `make crossings` runs
+the short benches at the crossings of the operating ranges, outside CI.
 
 `.ci/run` installs the system packages and runs `make test`. The Python
 packages are in `requirements.txt`. The budget cross-checks its noise transfer
