@@ -97,7 +97,7 @@ run, at the corners or samples named. Rows not in the table had not run yet.
 | SVMA2 loop phase margin | at least 45 deg | 76.8 deg | slow_cold | schematic | met |
 | SVMA1 and SVMA2 bench operating point against the transient | at most 5 mV | 1.24 mV | slow_cold | extracted SVMA1 | met |
 | Bitstream mean error at +0.5 FS, four corners | at most 0.02 FS | 0.0019 FS | typical, slow_hot, fast_hot | extracted leaves | met |
-| Bitstream mean error at +0.5 FS, mismatch samples 1 to 4 | at most 0.02 FS | 0.0019 FS | typical | extracted leaves | met so far |
+| Bitstream mean error at +0.5 FS, mismatch samples 1 to 8 of 16 | at most 0.02 FS | 0.0019 FS | typical | extracted leaves | met so far |
 | Supply current at +0.5 FS (the row is taken at 0 FS) | reported here | 15.5 uA | typical | extracted leaves | not the row's run |
 
 In that run the SVMA1 loop had a unity-gain frequency of 1.92 MHz and a least
