@@ -24,7 +24,7 @@ setup:
 
 # ---------------------------------------------------------------- main run
 # The whole modulator on transistors at typical, +0.5 FS, printing its bitstream mean.
-run: setup
+run: setup layout
 	signoff sim signoff/modulator.toml modulator_dc --corner typical --samples 0 --at vin_fs=0.5 --at en_toggle=0 --out build/run
 
 budget: setup
@@ -74,7 +74,7 @@ signoff:
 
 # ---------------------------------------------------------------- records
 # Single-thread CPU time of the whole-modulator run at two corners.
-cputime:
+cputime: layout
 	@for corner in typical slow_cold; do \
 	  /usr/bin/time -f "modulator_dc $$corner: %U s user, %S s system" \
 	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner --samples 0 \
@@ -88,7 +88,7 @@ CROSSING_BENCHES := svma1_gain svma1_loop int1_settle svma2_loop ffsum comparato
 CROSSINGS := fast_hot:temp=-20 fast_hot:vdd=1.08 slow_hot:vdd=1.32 \
              fast_mos_slow_passives:- slow_mos_fast_passives:-
 
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
 	  echo "$$bench $${crossing%%:*} $${crossing#*:}"; done; done | \
