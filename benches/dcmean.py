@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+from pathlib import Path
 
 from measure import MeasureError, dc_error_fs, read_wrdata, rising_crossings, run_folder, run_script
 from measure import sample_after_edges, to_bits, undecided, weighted_mean
@@ -23,10 +24,9 @@ def setting(name):
         raise MeasureError(f"{name} = {value!r} is not a number") from None
 
 
-def main():
-    vin_fs = setting("SIGNOFF_VIN_FS")
-    vdd = setting("SIGNOFF_VDD")
-    waves = read_wrdata(run_folder() / "dout.txt", ["time", "v(clk)", "v(dout)", "v(en)"])
+def read_decisions(folder, vdd):
+    """DOUT after each CLK edge from the last rise of EN, SETTLING + MEASURED of them, and their bits."""
+    waves = read_wrdata(Path(folder) / "dout.txt", ["time", "v(clk)", "v(dout)", "v(en)"])
 
     # DOUT after each CLK edge once EN is up. The last rise of EN counts, so a
     # run with EN toggled is measured after it was enabled again.
@@ -39,7 +39,13 @@ def main():
     samples = samples[:SETTLING + MEASURED]
 
     # The first sample is the latch preset, since the first strobe after EN is masked.
-    bits = to_bits(samples, vdd)
+    return samples, to_bits(samples, vdd)
+
+
+def main():
+    vin_fs = setting("SIGNOFF_VIN_FS")
+    vdd = setting("SIGNOFF_VDD")
+    samples, bits = read_decisions(run_folder(), vdd)
     measured = bits[SETTLING:]
     print(f"error_fs = {dc_error_fs(measured, vin_fs):.6g}")
     print(f"mean_fs = {weighted_mean(measured):.6g}")

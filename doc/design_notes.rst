@@ -287,3 +287,58 @@ The whole-modulator benches simulate that netlist (``extracted`` keys of the
 sign-off configuration), which holds 46 and 32 transistors again and every
 wiring capacitor of the extraction. The drawn integrator's own configuration
 still simulates Magic's netlist as written.
+
+2.12 Cost of the settling benches
+---------------------------------
+
+``int1_settle`` took 335 s of CPU at typical (``signoff sim`` of the
+settling bench alone, one thread), and the sign-off runs it at four corners
+in each of the two configurations and again under the planted bias fault.
+``.tran 2n`` capped every step at 2 ns, also through the tenfold P2 of the
+reference copy, where the circuit is quiet. With a maximum step of 10 ns the
+same deck took 105 s at typical and 103 s at slow_cold, and no step's error
+moved by more than 0.0005 % of the 0.24 V step (worst error 0.00125 against
+0.001375 % at typical, 0.012792 against 0.01325 % at slow_cold). With 40 ns
+the errors moved by up to 0.0065 %, 13 % of the specification's limit, so
+the frames keep 10 ns. The runs were scratch copies of the decks written by
+``signoff sim``, with only the ``.tran`` line changed.
+
+2.13 Time-point grid of the whole-modulator run
+-----------------------------------------------
+
+Section 2.7 left the whole-modulator deck at a 2 ns step limit everywhere,
+1,392 s of CPU at typical. Of the 139,166 time points of a run at typical
+with a 10 ns limit, 105,690 steps were 2.1 ns or shorter and lay at the clock
+events, where the circuit's own truncation error sets the step, and 29,776
+were at the limit, in the quiet part of each half-cycle. The 2 ns limit paid
+for those quiet stretches five times over. The runaways of Section 2.7 start
+where a long step spans a threshold crossing after a clock edge, so the deck
+now carries a source whose corners fall every 2 ns for 120 ns after each CLK
+edge (``vgrid``, loaded only by its own resistor) and allows steps of up to
+10 ns elsewhere, with the tight tolerances of Section 2.2 kept.
+
+Every run made with it completed with the bitstream mean of the runs before
+(error 0.0019 FS, no undecided decision): scratch copies at typical and
+slow_cold (820 and 864 s of CPU), and ``signoff sim`` of ``modulator_dc``
+at fast_hot and slow_hot (+0.5 FS), at typical and -0.5 FS (880, 846 and
+851 s), and at typical with EN toggled (114 cycles, 1,227 s), all while
+other runs shared the cores. The mismatch samples were not run ahead of the
+sign-off run. Attempt 3 of Section 2.7 used a similar grid with no limit
+between the windows and a looser ``reltol``, and one corner stopped, so a
+stop in a later run goes into this note with its corner.
+
+2.14 Reset of Ci1 within one settling frame at slow_cold
+--------------------------------------------------------
+
+The model's characterisation stopped at slow_cold because the frame that
+should leave y1 at -0.2 V left it at -0.131 V. The ``int1_settle`` frames
+from reset showed the cause: each ended about a third of the previous
+frame's output away from its ideal value (-0.177 V for a -0.24 V step after
+a +0.24 V one), so the reset of one frame, 2.3 us with the SVMA's output
+switches and the virtual-ground switches closed, clears only about two
+thirds of Ci1 at slow_cold. The settling row is unaffected, since its
+reference copy starts every step from the same state, and in the modulator
+the integrators are reset only while EN is low, for four cycles or more.
+The characterisation now keeps the measured start of each held step and
+requires only that it lies on its nominal side and at least halfway there.
+The datasheet asks for EN to be held low for at least four CLK cycles.
