@@ -7,7 +7,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime crossings gds layout plot clean
+.PHONY: setup run test pytest signoff budget cputime crossings sweep gds layout plot clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -80,6 +80,18 @@ cputime: layout
 	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner --samples 0 \
 	      --at vin_fs=0.5 --at en_toggle=0 -j 1 --out build/cputime_$$corner | tail -n 2; \
 	done
+
+# ---------------------------------------------------------------- model sweep
+# SNDR and SFDR of the model against tone level, outside CI, with the parameters
+# that the model bench characterises at one corner. The table and plot are copied
+# to doc/ even where a level fails, and the exit status says so.
+SWEEP_CORNER ?= slow_hot
+
+sweep: setup layout
+	signoff sim signoff/modulator.toml model --corner $(SWEEP_CORNER) --samples 0 --out build/sweep
+	@$(PYTHON) model/sweep.py build/sweep/spec/model/$(SWEEP_CORNER)/params.json --out build/sweep/records; \
+	status=$$?; cp build/sweep/records/sndr_sweep.rst build/sweep/records/sndr_sweep.png doc/ || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench once at the crossings that the ranges allow, outside

@@ -8,18 +8,19 @@ import math
 
 import numpy as np
 
+from model.spectrum import OSR, TONE_BIN, band_powers
+from model.spectrum import sndr_db as sqnr_db
+
 # ---------------------------------------------------------------- system
 BOLTZMANN        = 1.380649e-23     # J/K
 FULL_SCALE       = 0.6              # V, differential peak, also the DAC level
 FULL_SCALE_POWER = FULL_SCALE**2 / 2
-OSR              = 128
 CLOCK            = 256e3            # Hz
 BAND             = CLOCK / (2 * OSR)
 HOT              = 85.0             # C, worst case for every thermal entry
 LEVEL            = 0.5              # -6 dBFS tone amplitude, in FS
 OUTPUT_STEP      = 0.24             # V, int1 output step of a full-scale input
 RECORD           = 1 << 16          # cycles of the SQNR run
-TONE_BIN         = 67               # 262 Hz, prime, so the tone is coherent
 SEED             = 1
 
 # ---------------------------------------------------------------- kit
@@ -122,27 +123,6 @@ def simulate(u, design=FIRST_CUT, y1=0.0, y2=0.0, preset=True, y1_error=None):
 
 def tone(amplitude_fs=LEVEL, tone_bin=TONE_BIN, count=RECORD):
     return amplitude_fs * FULL_SCALE * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
-
-
-# ---------------------------------------------------------------- spectrum
-def band_powers(x, tone_bin=TONE_BIN):
-    """Signal and in-band noise power (V^2) of a coherent tone, Hann window."""
-    count = len(x)
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft(x * window)
-    power = 2 * np.abs(spectrum) ** 2 / (count * np.sum(window**2))
-    edge = count // (2 * OSR)
-
-    # Hann spreads DC and the tone over three bins each
-    signal = power[tone_bin - 1:tone_bin + 2].sum()
-    kept = [k for k in range(2, edge + 1) if abs(k - tone_bin) > 1]
-    noise = power[kept].sum() * (edge - 1) / len(kept)
-    return signal, noise
-
-
-def sqnr_db(bits, tone_bin=TONE_BIN):
-    signal, noise = band_powers(FULL_SCALE * np.asarray(bits, dtype=float), tone_bin)
-    return 10 * math.log10(signal / noise)
 
 
 def textbook_sqnr_db(level_dbfs, error_power=1 / 3):

@@ -1,0 +1,3 @@
+characterise_missing
+.include characterise_absent.inc
+.end

@@ -1,0 +1,3 @@
+.include ../../cells/bias.spice
+r1 1 0 1k
+.end
