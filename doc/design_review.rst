@@ -78,7 +78,7 @@ Results section, and the budget figures from ``make budget``.
        varying part is noise.
      - ``model/budget.py`` case; ``int1_settle`` over steps of +-0.3, +-0.9
        and +-1.2 V.
-     - budget case run (81.3 to 75.1 dB); all six steps printed; the model's table is not built yet, listed
+     - fixed; the ``model`` bench characterises the ten steps of ``int1_settle`` at each corner and the model applies them as E0(step) + k(step) y1; worst table entry 0.0023 % at slow_hot, model SNDR 82.0 dB there (``make sweep``, this revision)
    * - R6
      - An exact tie at zero input can stall the loop, and an unresolved latch
        could drive both references or neither.
@@ -109,8 +109,8 @@ Results section, and the budget figures from ``make budget``.
        two starts.
      - margin
      - 0.006 FS line in the DC budget; the model starts from the same reset.
-     - ``model/budget.py`` residue case; agreement bench (not yet built).
-     - budget case run (-0.0057 to +0.0038 FS); agreement bench not built yet, listed
+     - ``model/budget.py`` residue case; ``agreement`` bench; ``tests/test_agreement.py`` (the model against itself reads 0).
+     - fixed; ``signoff sim signoff/modulator.toml agreement --corner typical`` read 0.0019 FS at each input, the bitstreams first differing at bits 38, 9 and 26 (-0.5, 0, +0.5 FS) once the model's bits are aligned to the sampled DOUT
    * - R10
      - CI time left out fault reruns and the serial agreement runs.
      - margin
@@ -118,9 +118,9 @@ Results section, and the budget figures from ``make budget``.
        rows.
      - CPU time of ``modulator_dc`` at typical and slow_cold, and of one CI
        run, in the README's records.
-     - missed, recorded: 964 s at typical and 970 s at slow_cold for one
-       ``modulator_dc`` run against 3 min; one CI run 25 212 s of CPU and
-       63 min on 8 cores
+     - missed, recorded: 820 s at typical and 864 s at slow_cold for one
+       ``modulator_dc`` run with the time-point grid (design notes, Section 2.13),
+       against 3 min; CPU time of the CI run in the README
 
 3. Second review (C1, C2)
 =========================
@@ -146,9 +146,8 @@ Its cases are listed below.
      - At least 17 bits through the last comb, and ``dout`` saturated at
        +32767.
      - Decimator bench with constant-1 and constant-0 bitstreams expecting
-       +32767 and -32768 (the decimator is not built yet; the rule stands in
-       its pending entry).
-     - not built yet, listed
+       +32767 and -32768; the fault ``decimator_comb_width`` narrows the last comb to 16 bits.
+     - fixed; ``decimator`` reads no failure, and the fault is caught with 66 failed checks
    * - C2
      - Settling and DC errors are signed, but their rows have only an upper
        limit, so an incomplete rise or a low mean passes.
@@ -207,9 +206,10 @@ are listed below. Status figures name their runs.
      - margin
      - Cause found (design notes, Section 2.7): a Newton runaway in the
        PSP model at clock events, which ngspice cannot recover from. Three
-       attempts recorded there; the 2 ns step limit is kept.
+       attempts recorded there. A time-point grid of 2 ns for 120 ns after
+       each CLK edge, with steps of up to 10 ns elsewhere (Section 2.13).
      - ``make cputime`` at typical and slow_cold; CPU time of one CI run.
-     - missed, cause and three attempts recorded; 1,392 s at typical (README, CPU records); slow_cold and the CI run not measured in this revision
+     - missed: 820 s at typical and 864 s at slow_cold with the grid, against 1,392 s with the 2 ns limit (README, CPU records); the CPU time of the CI run is in the README
    * - D5
      - SVMA1's flicker noise was 5 to 7 dB above the budget, which counted
        the input pairs only.

@@ -1,0 +1,252 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst
+.. lilac-delta modulator and decimator, datasheet
+.. ------------------------------------------------------------------------------
+
+==================================================================
+lilac-delta: second-order delta-sigma modulator with sinc3 decimator
+==================================================================
+
+1. Description
+==============
+
+lilac-delta is a second-order, single-bit switched-capacitor delta-sigma
+modulator for a wearable ECG and bio-impedance front end on IHP SG13G2. It
+runs from one 1.2 V supply (1.08 to 1.32 V, -20 to 85 C), is clocked at
+256 kHz with an oversampling ratio of 128, and converts a 1 kHz band. Both
+integrators use a switched variable-mirror amplifier (SVMA), a class-AB
+single-stage op-amp with dynamic-ratio mirrors that is switched off while its
+integrator samples, so no series switch sits at an amplifier output. The
+feedforward sum is a passive capacitor network at a StrongARM comparator with
+an SR latch. A sinc3 decimator by 32 in SystemVerilog turns the bitstream
+into 16-bit words at 8 kHz. There is no trim.
+
+The analog part is hand-written SPICE on ``sg13_lv_nmos``, ``sg13_lv_pmos``
+and ``cap_cmim``. The first integrator (SVMA1 with its switches and a
+common-centroid array of 1 pF units) is drawn with ``klayout.db`` and
+simulated from its extraction. Every other block is simulated from its
+schematic with estimated wire loads.
+
+2. Ports
+========
+
+The modulator (subcircuit ``modulator``) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 52
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V (1.08 to 1.32 V), 0 V
+     - single supply of the modulator
+   * - INP, INN
+     - analog in
+     - 0.5 V +- 0.3 V
+     - differential input, full scale +-0.6 V
+   * - VREFP, VREFN
+     - analog in
+     - 0.8 V, 0.2 V
+     - DAC references, VREFP - VREFN equals full scale
+   * - VCM
+     - analog in
+     - 0.5 V
+     - common mode of the integrators and the sum
+   * - IBIAS
+     - analog in
+     - 1 uA into the pin
+     - bias reference
+   * - CLK
+     - digital in
+     - 256 kHz, 50 % duty
+     - master clock
+   * - EN
+     - digital in
+     - high to run
+     - low resets the integrators, turns both SVMAs off and presets the bit to 1
+   * - DOUT
+     - digital out
+     - CMOS
+     - bitstream, 1 is positive, valid from the rising CLK edge after the decision
+
+The decimator (module ``sinc3_decimator``) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 256 kHz, the modulator's CLK
+   * - rst_n
+     - in
+     - asynchronous reset, active low, clears every register
+   * - din
+     - in
+     - bitstream (1 is +1, 0 is -1)
+   * - dout[15:0]
+     - out
+     - two's complement word, +32767 for a constant 1 (saturated), -32768 for a constant 0
+   * - dvalid
+     - out
+     - one clk pulse every 32 clocks (8 kHz) when dout changes
+
+3. Normal operation
+===================
+
+Each CLK cycle has two non-overlapping phases. In P1, SVMA1 is off with its
+outputs at VCM while Cs1 samples the input, SVMA2 integrates y1, and the
+comparator fires at the end of the phase. In P2, SVMA1 integrates the input
+minus the DAC level, SVMA2 is off while Cs2 samples y1, and the latched bit
+drives the DAC. The loop is
+
+    y1(n) = y1(n-1) + a1 (u(n) - v(n)),  y2(n) = y2(n-1) + a2 y1(n-1),
+    v(n) = sgn(c0 u(n) + c1 y1(n-1) + c2 y2(n)),
+
+with a1 = 0.2, a2 = 0.5 and c0 : c1 : c2 = 1 : 5 : 10, so the noise
+transfer function is (1 - z^-1)^2 and the signal transfer function is one.
+
+After the supply and IBIAS are up, EN must be held low while CLK runs, for at
+least four CLK cycles, so that the integrating capacitors are cleared. At
+slow_cold one half-cycle of reset leaves about a third of the previous
+output on Ci1 (design notes, Section 2.14). The first comparator strobe after
+EN rises is masked, so the first two DOUT samples after EN rises show the
+latch preset (1) and the loop never starts from an exact tie. DOUT carries
+each decision from the rising CLK edge after it.
+
+The decimator takes DOUT on the same clock. Its output word is valid with
+``dvalid``, once every 32 clocks, and after reset the first three words are
+the filter's start-up. The droop at 1 kHz is 0.67 dB, and the host does the
+final filtering.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the sign-off run named at the head of each
+table, which simulates every row at the four corners of the specification
+(typical, 1.2 V, 27 C; slow, 1.08 V, -20 C and 85 C; fast, 1.32 V, 85 C)
+and the mismatch rows over 16 fixed-seed samples at typical. The netlist
+column says whether the row ran on the extracted first integrator or on
+schematics. The model rows run the real-number model with the parameters
+that its own bench characterised at the same corner from the same netlists.
+
+.. include:: results.rst
+
+5. Offsets
+==========
+
+There is no trim, so every offset is untrimmed. SVMA1's input offset appears
+at the modulator input, since the integrator has no offset cancellation, and
+the whole-modulator rows above include it. The comparator's offset is shaped
+by the loop. The ``svma1_offset`` and ``comparator_offset`` rows of
+Section 4 give three sigma over the 16 mismatch samples of the sign-off run,
+and are reported without a limit.
+
+6. Supply current
+=================
+
+The supply current is read from the whole-modulator transient, averaged over
+the 64 measured cycles, with IBIAS drawn from the measured supply. The
+specification's limit (25 uA at typical, 1.2 V and 27 C, decimator excluded)
+is held at 0 FS. The ``supply_current`` row of Section 4 gives it. The same
+bench printed 15.5 uA at typical and -0.5 FS, 14.4 uA at slow_hot and
+17.2 uA at fast_hot at +0.5 FS (``signoff sim signoff/modulator.toml
+modulator_dc`` at those corners, on the extracted first integrator).
+
+7. Model
+========
+
+The real-number model (``model/modulator.sv``, run in Icarus Verilog) takes
+at each corner SVMA1's and SVMA2's open-loop gain against their differential
+output, SVMA1's offset, the first integrator's settling error as a table over
+step and starting y1, the noise, and the comparator's offset and hysteresis.
+The noise is a ``.noise`` estimate of SVMA1 in its P2 configuration plus the
+kT/C of Cs1 and Cs2, because ngspice has no periodic noise analysis, and it
+enters the model from seeded generators. ``model/spectrum.py`` measures SNDR
+and SFDR by FFT of 65,536 cycles with a coherent tone at 262 Hz and a Hann
+window.
+
+The spectrum below is that of a -6 dBFS tone with the parameters of slow_hot,
+drawn by ``doc/plots.py`` from the parameter file of ``make sweep``.
+
+.. image:: model_spectrum.png
+
+The SNDR against tone level is given below, from ``make sweep`` at slow_hot
+(``model/sweep.py``). The loop overloads above about -3 dBFS.
+
+.. include:: sndr_sweep.rst
+
+.. image:: sndr_sweep.png
+
+The gain curves that the model used in the same run are shown below.
+
+.. image:: svma_gain.png
+
+At typical the model and the transistors are compared by the ``agreement``
+bench, which runs both from the same reset and EN release at -0.5, 0 and
++0.5 FS and prints the largest difference of the bitstream means and the
+first bit at which each pair of bitstreams differs.
+
+8. Decimator
+============
+
+The decimator is a sinc3 by 32 with 17-bit integrators that wrap and combs
+that undo the wrap. Only +32768 lies outside 16 bits, and it is saturated to
++32767. Its self-checking bench compares it with a plain 94-tap filter in
+Icarus, feeds random, sine and constant bitstreams, and measures the droop at
+1 kHz from its own impulse response. Its reset test checks every output bit
+for X and Z from reset on. The kit's stock OpenROAD flow places and routes it
+(1,052 cells after synthesis, 16,558 um2 at 38 % utilisation, seen in the
+flow run of ``signoff sim signoff/modulator.toml decimator_flow``), and it is
+timed at the slow and fast corners with a 5 % derate. Its rows are in
+Section 4.
+
+9. Layout of the first integrator
+=================================
+
+The first integrator is drawn by ``layout/int1.py`` and shown below
+(``make plot``). SVMA1 has interdigitated input pairs and mirrors with
+dummies, and ``int1_sc`` a common-centroid array of 48 units of 1 pF with a
+dummy ring. The cell measures 469.3 um by 282.4 um. It passes the kit's DRC
+with no error and LVS in ``signoff/int1.toml``, and its extracted netlist is
+simulated at every corner.
+
+.. image:: int1_layout.png
+
+10. Verification
+================
+
+Four planted faults, each a patch applied to a copy, are rerun by the
+sign-off and must be caught. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``bias_diode_width``
+     - bias reference diode three times too wide
+     - ``int1_settling``
+   * - ``bias_diode_double``
+     - bias reference diode twice too wide
+     - ``model_sndr``, through the model's settling table
+   * - ``ci1_unit_slip``
+     - a Ci1 unit moved out of the common-centroid order in the layout
+     - LVS of ``int1``
+   * - ``decimator_comb_width``
+     - last comb of the decimator one bit too narrow
+     - ``decimator_bench``
+
+The crossings of the operating ranges outside CI are recorded in
+``doc/crossings.rst`` with their misses. The design failures met and their
+fixes are in ``doc/design_notes.rst``, and the review findings in
+``doc/design_review.rst``.

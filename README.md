@@ -12,8 +12,10 @@ signal band is 1 kHz. Both integrators use a switched variable-mirror amplifier
 (SVMA), a class-AB single-stage op-amp that is switched off while its
 integrator samples, so no series switch sits at an amplifier output. A passive
 capacitor network at the comparator forms the feedforward sum, and a StrongARM
-comparator with an SR latch gives the bitstream. A sinc3 decimator by 32 is
-planned in SystemVerilog. The first integrator is drawn with klayout.db.
+comparator with an SR latch gives the bitstream. A sinc3 decimator by 32 in
+SystemVerilog gives 16-bit words at 8 kHz. The first integrator is drawn with
+klayout.db, and a real-number SystemVerilog model, characterised from the
+blocks at each corner, gives the spectrum. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -73,67 +75,42 @@ budget (`model/budget.py`, run with `make budget`).
 
 ## 4. Results
 
-The first integrator (`svma1` with its CMFB, and `int1_sc` with a
-common-centroid array of 1 pF units) is drawn by `layout/int1.py` and passes
-the kit's DRC and LVS as one cell, `int1`, in `signoff/int1.toml`. The
-whole-modulator benches simulate the drawn leaves from their extraction, with
-the fingers of each device merged (`layout/merge_fingers.py`), and every other
-block from its schematic with estimated wire loads. The layout is shown in
-`doc/int1_layout.png`, written by `make plot`.
+The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
+each corner and over the mismatch samples, written by `doc/results.py` from
+one sign-off run and naming that run. The first integrator (`svma1` and
+`int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
+extraction as one cell, `int1`, in `signoff/int1.toml`; the whole-modulator
+benches simulate its extraction with the fingers of each device merged, and
+every other block from its schematic with estimated wire loads.
 
-The table below gives the worst figure of each row over the corners it ran
-at, from the clean-clone run of `.ci/run` on commit 387b58f (report
-build/signoff/NAME/report.json and the run folders of that run). That run
-was still going when these figures were read. Its `int1` configuration had
-ended SIGNOFF PASS, and of the modulator configuration the rows below had
-run, at the corners or samples named. Rows not in the table had not run yet.
+The other parts are listed below with where they live.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Drawn first integrator settling, ten steps from reset and from +-0.2 V (`int1`) | at most 0.05 % | 0.0109 % | slow_cold | extracted int1 | met |
-| First integrator settling, the same steps | at most 0.05 % | 0.0128 % | slow_cold | extracted leaves | met |
-| SVMA1 open-loop DC gain over +-0.3 V output | at least 46 dB | 55.5 dB | slow_hot | extracted SVMA1 | met |
-| SVMA1 loop phase margin (differential and common mode) | at least 45 deg | 56.4 deg | slow_cold | extracted SVMA1 | met |
-| SVMA2 loop phase margin | at least 45 deg | 76.8 deg | slow_cold | schematic | met |
-| SVMA1 and SVMA2 bench operating point against the transient | at most 5 mV | 1.24 mV | slow_cold | extracted SVMA1 | met |
-| Bitstream mean error at +0.5 FS, four corners | at most 0.02 FS | 0.0019 FS | typical, slow_hot, fast_hot | extracted leaves | met |
-| Bitstream mean error at +0.5 FS, mismatch samples 1 to 8 of 16 | at most 0.02 FS | 0.0019 FS | typical | extracted leaves | met so far |
-| Supply current at +0.5 FS (the row is taken at 0 FS) | reported here | 15.5 uA | typical | extracted leaves | not the row's run |
+| Part | Files | Bench |
+|---|---|---|
+| Block characterisation at each corner | `model/characterise.py`, `benches/model/` | `model` |
+| Real-number model and spectrum | `model/modulator.sv`, `model/run_model.py`, `model/spectrum.py` | `model` |
+| Model against transistors at typical | `benches/agreement.py` | `agreement` |
+| Sinc3 decimator, bench, reset test | `rtl/sinc3_decimator.sv`, `benches/decimator_tb.sv`, `benches/decimator_reset_tb.sv` | `decimator`, `decimator_reset` |
+| Decimator through the stock OpenROAD flow | `flow/decimator/`, `benches/decimator.py` | `decimator_flow` |
 
-In that run the SVMA1 loop had a unity-gain frequency of 1.92 MHz and a least
-margin of 61.2 deg at slow_hot, against the design target of 1 MHz and
-65 deg, so the margin target is missed by 3.8 deg while the row is met. On
-the steps from +-0.2 V SVMA1 slews for 430 to 570 ns after waking, with a
-peak output current of 2.4 to 2.6 uA (design notes, Section 1.7).
-
-SVMA1's noise at the modulator input, from `signoff sim signoff/modulator.toml
-svma1_noise --corner slow_hot` on the extracted SVMA1, is -96.2 dBFS thermal
-and -96.3 dBFS flicker, against -96 dBFS each. It is a `.noise` estimate of
-the amplifier in its P2 configuration, since ngspice has no periodic noise
-analysis. The crossings that ran are in doc/crossings.rst, and one of them
-misses the settling limit (slow and hot at 1.32 V, 0.067 %).
-
-Rows of the specification that are not built yet (the model, the agreement
-between model and transistors, the decimator and its flow) stand in
-`signoff/pending` with the reasons, as do the parts not built (the model's
-and the decimator's planted faults and the datasheet).
+The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
+(`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings that ran are in
+doc/crossings.rst, and one of them misses the settling limit (slow and hot at
+1.32 V, 0.067 %).
 
 The single-thread CPU time of one whole-modulator run is given below.
 
 | Run | Netlist | CPU time (one thread) |
 |---|---|---|
-| `modulator_dc`, +0.5 FS, typical, before this revision | schematic | 964 s |
-| `modulator_dc`, +0.5 FS, slow_cold, before this revision | schematic | 970 s |
-| `modulator_dc`, +0.5 FS, typical (`make cputime`, tree of commit e835ce6) | extracted leaves, fingers merged | 1,392 s |
-| `modulator_dc`, +0.5 FS, typical (`make cputime`, commit 86246a1) | extracted leaves as Magic writes them | 1,688 s |
-| whole CI run, before this revision | schematic | 25,212 s (63 min wall) |
+| `modulator_dc`, +0.5 FS, typical, 2 ns step limit (`make cputime`, tree of commit e835ce6) | extracted leaves, fingers merged | 1,392 s |
+| `modulator_dc`, +0.5 FS, typical, time-point grid (scratch copy of the deck, this revision's grid) | extracted leaves, fingers merged | 820 s |
+| `modulator_dc`, +0.5 FS, slow_cold, the same | extracted leaves, fingers merged | 864 s |
+| `modulator_dc` at fast_hot, slow_hot (+0.5 FS) and typical (-0.5 FS), `signoff sim` | extracted leaves, fingers merged | 880, 846, 851 s |
 
-The figures were measured with `/usr/bin/time` around `signoff sim`, while
-other runs shared the cores. The slow_cold run of `make cputime` and the CPU
-time of a whole CI run of this revision were not measured. The aim of 180 s
-is missed. The cause, a Newton runaway in the kit's PSP model at clock
-events that ngspice cannot recover from, and three attempts to remove the
-step limit are in the design notes, Section 2.7.
+The figures were measured with `/usr/bin/time` while other runs shared the
+cores. The aim of 180 s is missed. The cause, a Newton runaway in the kit's
+PSP model at clock events, is in the design notes, Section 2.7, and the grid
+that lets the steps grow between clock events in Section 2.13.
 
 ## 5. Use
 
@@ -154,9 +131,11 @@ make test
 
 `make test` draws the first integrator (`make layout`) before the sign-off
 runs, which need its GDS and extraction under build/. `make crossings` runs
-the short benches at the crossings of the operating ranges, outside CI.
+the short benches at the crossings of the operating ranges, and `make sweep`
+the model's SNDR against tone level, both outside CI.
 
-`.ci/run` installs the system packages and runs `make test`. The Python
+`.ci/run` installs make where it is missing and runs `make test`, whose set-up
+installs the other system packages. The Python
 packages are in `requirements.txt`. The budget cross-checks its noise transfer
 function and SQNR with pydsm, since the deltasigma package does not run on
 NumPy 2.
