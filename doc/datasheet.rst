@@ -146,8 +146,10 @@ There is no trim, so every offset is untrimmed. SVMA1's input offset appears
 at the modulator input, since the integrator has no offset cancellation, and
 the whole-modulator rows above include it. The comparator's offset is shaped
 by the loop. The ``svma1_offset`` and ``comparator_offset`` rows of
-Section 4 give three sigma over the 16 mismatch samples of the sign-off run,
-and are reported without a limit.
+Section 4 give the mean plus and minus three sigma over the 16 mismatch
+samples of the sign-off run, and are reported without a limit. In that run
+SVMA1's input offset spans -1.24 to +1.37 mV, inside the 3 mV of the DC
+budget, and the comparator's -10.4 to +10.1 mV at its input.
 
 6. Supply current
 =================
@@ -155,10 +157,10 @@ and are reported without a limit.
 The supply current is read from the whole-modulator transient, averaged over
 the 64 measured cycles, with IBIAS drawn from the measured supply. The
 specification's limit (25 uA at typical, 1.2 V and 27 C, decimator excluded)
-is held at 0 FS. The ``supply_current`` row of Section 4 gives it. The same
-bench printed 15.5 uA at typical and -0.5 FS, 14.4 uA at slow_hot and
-17.2 uA at fast_hot at +0.5 FS (``signoff sim signoff/modulator.toml
-modulator_dc`` at those corners, on the extracted first integrator).
+is held at 0 FS, where the sign-off run of Section 4 read 15.5 uA. The same
+bench printed 14.4 uA at slow_hot and 17.2 uA at fast_hot at +0.5 FS
+(``signoff sim signoff/modulator.toml modulator_dc`` at those corners, on the
+extracted first integrator).
 
 7. Model
 ========
@@ -192,7 +194,11 @@ The gain curves that the model used in the same run are shown below.
 At typical the model and the transistors are compared by the ``agreement``
 bench, which runs both from the same reset and EN release at -0.5, 0 and
 +0.5 FS and prints the largest difference of the bitstream means and the
-first bit at which each pair of bitstreams differs.
+first bit at which each pair of bitstreams differs. In the sign-off run of
+Section 4 the means differ by 0.0019 FS at each input, against 0.01 FS, and
+the bitstreams first differ at bits 38, 9 and 26 of 80 (-0.5, 0 and
++0.5 FS). The model's bits are compared as DOUT is sampled, one CLK edge
+after each decision.
 
 8. Decimator
 ============
@@ -203,10 +209,11 @@ that undo the wrap. Only +32768 lies outside 16 bits, and it is saturated to
 Icarus, feeds random, sine and constant bitstreams, and measures the droop at
 1 kHz from its own impulse response. Its reset test checks every output bit
 for X and Z from reset on. The kit's stock OpenROAD flow places and routes it
-(1,052 cells after synthesis, 16,558 um2 at 38 % utilisation, seen in the
-flow run of ``signoff sim signoff/modulator.toml decimator_flow``), and it is
-timed at the slow and fast corners with a 5 % derate. Its rows are in
-Section 4.
+(1,052 cells after synthesis, 16,558 um2 at 38 % utilisation, in a
+``signoff sim`` run of ``decimator_flow`` at typical), and it is timed at the
+slow and fast corners with a 5 % derate. Its rows are in Section 4. In the
+sign-off run the worst setup slack is 3,122 ns, set by the port budgets, and
+the worst hold slack 0.123 ns, at the fast corner.
 
 9. Layout of the first integrator
 =================================

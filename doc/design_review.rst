@@ -120,7 +120,8 @@ Results section, and the budget figures from ``make budget``.
        run, in the README's records.
      - missed, recorded: 820 s at typical and 864 s at slow_cold for one
        ``modulator_dc`` run with the time-point grid (design notes, Section 2.13),
-       against 3 min; CPU time of the CI run in the README
+       against 3 min; the clean-clone CI run of 6142dfc took 27,838 s of CPU
+       and 74 min on 8 cores, against 8,000 s and 30 min
 
 3. Second review (C1, C2)
 =========================
@@ -209,7 +210,7 @@ are listed below. Status figures name their runs.
        attempts recorded there. A time-point grid of 2 ns for 120 ns after
        each CLK edge, with steps of up to 10 ns elsewhere (Section 2.13).
      - ``make cputime`` at typical and slow_cold; CPU time of one CI run.
-     - missed: 820 s at typical and 864 s at slow_cold with the grid, against 1,392 s with the 2 ns limit (README, CPU records); the CPU time of the CI run is in the README
+     - missed: 820 s at typical and 864 s at slow_cold with the grid, against 1,392 s with the 2 ns limit; the clean-clone CI run of 6142dfc took 27,838 s of CPU and 74 min (README, CPU records), and no run of it stopped
    * - D5
      - SVMA1's flicker noise was 5 to 7 dB above the budget, which counted
        the input pairs only.

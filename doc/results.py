@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
-NETLIST = {"layout": "extracted", "schematic": "schematic"}
+EXTRACTED = ", extracted by the project"
 
 
 class ResultsError(Exception):
@@ -53,15 +53,40 @@ def read_values(folder):
     return values
 
 
+def netlist_of(folder, bench):
+    """Which cells a bench simulated from their extraction, read from the cells of its runs."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        raise ResultsError(f"no run of bench {bench} under {folder}")
+    extracted = sorted({line[2:-len(EXTRACTED)] for run in runs for line in run.read_text().splitlines()
+                        if line.startswith("* ") and line.endswith(EXTRACTED)})
+    if not extracted:
+        return "schematic"
+    return f"extracted {' and '.join(extracted)}, other cells schematic"
+
+
 def read_verdict(folder):
     path = Path(folder) / "report.json"
     if not path.is_file():
         raise ResultsError(f"{path} is missing")
     try:
-        report = json.loads(path.read_text())
-        return report["verdict"], report["checks"]["spec"]["items"]
+        return json.loads(path.read_text())["verdict"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ResultsError(f"{path} is not a sign-off report ({error})") from None
+
+
+def read_status(folder):
+    """Status of each row by its words, from the table that signoff writes beside its values."""
+    path = Path(folder) / "spec" / "table.md"
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != 8:
+            raise ResultsError(f"{path}: a row of {len(fields)} fields, 8 are expected: {line}")
+        status[fields[0]] = fields[7]
+    return status
 
 
 # ---------------------------------------------------------------- table
@@ -89,14 +114,19 @@ def limit_text(row):
 
 def cells(row, entries):
     """Worst value at each corner, and the mismatch samples as least to greatest."""
-    by_corner, samples = {}, []
+    by_corner, samples, spread = {}, [], []
     for where, value, _ in entries:
-        if "sample" in where:
+        if "sigma" in where:
+            spread.append((value, where.split(",", 1)[1].strip()))
+        elif "sample" in where:
             samples.append(value)
-            continue
-        by_corner.setdefault(where.split()[0], []).append(value)
+        else:
+            by_corner.setdefault(where.split()[0].rstrip(","), []).append(value)
     columns = [f"{worst(row, by_corner[corner]):.4g}" if corner in by_corner else "" for corner in CORNERS]
-    if samples:
+    if spread:
+        values = [value for value, _ in spread]
+        columns.append(f"{min(values):.4g} to {max(values):.4g} (mean +- {spread[0][1]})")
+    elif samples:
         columns.append(f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)})")
     else:
         columns.append("")
@@ -106,8 +136,8 @@ def cells(row, entries):
 def table(config, folder, title):
     rows = rows_of(config)
     values = read_values(folder)
-    verdict, items = read_verdict(folder)
-    status = {item["name"]: item["status"] for item in items}
+    verdict = read_verdict(folder)
+    status = read_status(folder)
 
     header = ["Row", "Limit", *CORNERS, "Samples (count)", "Netlist", "Status"]
     body = []
@@ -115,11 +145,17 @@ def table(config, folder, title):
         entries = values.get(name)
         if not entries:
             body.append([row.get("about", name), limit_text(row), *[""] * (len(CORNERS) + 2),
-                         status.get(name, "not run")])
+                         status.get(row.get("about", name), "not run")])
             continue
-        netlists = sorted({NETLIST.get(netlist, netlist) for _, _, netlist in entries})
-        body.append([row.get("about", name), limit_text(row), *cells(row, entries), ", ".join(netlists),
-                     status.get(name, "not run")])
+        kinds = {netlist for _, _, netlist in entries}
+        if kinds == {"configured"}:
+            netlist = "RTL and flow"
+        elif kinds == {"layout"}:
+            netlist = "extracted, whole cell"
+        else:
+            netlist = netlist_of(folder, row["figure"].split(".")[0])
+        body.append([row.get("about", name), limit_text(row), *cells(row, entries), netlist,
+                     status.get(row.get("about", name), "not run")])
 
     lines = [title, "~" * len(title), "", f"Verdict of the configuration in this run: SIGNOFF {verdict}.", "",
              ".. list-table::", "   :header-rows: 1", ""]
@@ -148,7 +184,9 @@ def main(arguments=None):
     text = "\n".join(banner) + "\n" + (
         f"The tables below were written by ``doc/results.py`` from the {options.run}. Each corner column holds "
         "the worst value at that corner, over the inputs that the row names, and the samples column the "
-        "least and greatest of the mismatch samples.\n\n") + "\n".join(parts)
+        "least and greatest of the mismatch samples. The status is signoff's own wording, which says "
+        "'on the schematic' wherever any cell of the bench was simulated from its schematic, and the "
+        "netlist column names the cells that were simulated from their extraction.\n\n") + "\n".join(parts)
     Path(options.out).write_text(text)
     return 0
 

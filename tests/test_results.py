@@ -27,11 +27,11 @@ def test_worst_per_corner_follows_the_bound():
     text = results.table(ROOT / "signoff" / "modulator.toml", RUN, "Modulator")
     gain = row_of(text, "SVMA1 open-loop DC gain, lowest over differential outputs within +-0.3 V")
     assert gain[:4] == [">= 46 dB", "61.5", "", "55.4"]
-    assert gain[6:] == ["extracted", "pass"]
+    assert gain[6:] == ["extracted svma1, other cells schematic", "met on the schematic"]
 
     dc = row_of(text, "Transistors, untrimmed: triangle-weighted bitstream mean error at +0.5 FS, every corner")
     assert dc[:6] == ["<= 0.02 FS", "0.0019", "", "", "0.0038", ""]
-    assert dc[6] == "schematic"
+    assert dc[6:] == ["schematic", "met on the schematic"]
 
 
 def test_samples_as_least_to_greatest():
@@ -39,7 +39,16 @@ def test_samples_as_least_to_greatest():
     row = row_of(text, "Transistors, untrimmed: the same at +0.5 FS, every mismatch sample")
     assert row[1] == ""
     assert row[5] == "0.0019 to 0.0057 (2)"
+    assert row[7] == "not run"
     assert "SIGNOFF PASS" in text
+
+    offset = row_of(text, "SVMA1 input offset, untrimmed, reported")
+    assert offset[0] == "reported"
+    assert offset[5] == "-1.2 to 1.4 (mean +- 3sigma of 16 samples)"
+
+    droop = row_of(text, "Decimator: passband droop at 1 kHz")
+    assert droop[1] == "0.67"
+    assert droop[6] == "RTL and flow"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -59,3 +68,6 @@ def test_missing_or_garbled_run_fails(tmp_path):
     (tmp_path / "run" / "report.json").write_text("{}")
     with pytest.raises(results.ResultsError):
         results.read_verdict(tmp_path / "run")
+    (tmp_path / "run" / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| gain | 46 |\n")
+    with pytest.raises(results.ResultsError):
+        results.read_status(tmp_path / "run")

@@ -1,0 +1,3 @@
+* The cells of bench modulator_dc
+.subckt clkgen a b
+.ends

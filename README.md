@@ -77,11 +77,30 @@ budget (`model/budget.py`, run with `make budget`).
 
 The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
 each corner and over the mismatch samples, written by `doc/results.py` from
-one sign-off run and naming that run. The first integrator (`svma1` and
+one sign-off run and naming that run. In the clean-clone run of `.ci/run` on
+commit 6142dfc both configurations ended SIGNOFF PASS, with an empty pending
+list and the four planted faults caught. Its main figures are listed below. The first integrator (`svma1` and
 `int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
 extraction as one cell, `int1`, in `signoff/int1.toml`; the whole-modulator
 benches simulate its extraction with the fingers of each device merged, and
 every other block from its schematic with estimated wire loads.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Model SNDR, -6 dBFS | at least 76 dB | 81.28 dB | fast_hot | model, characterised on the extracted first integrator |
+| Model SFDR, -6 dBFS | at least 80 dB | 91.69 dB | slow_hot | the same |
+| Model SNDR, stretch | at least 82 dB | 81.28 dB (missed at typical and fast_hot, 81.74 and 81.28 dB) | fast_hot | the same |
+| Model against transistors, DC mean | at most 0.01 FS | 0.0019 FS | typical | extracted svma1 and int1_sc |
+| SVMA1 open-loop DC gain over +-0.3 V | at least 46 dB | 55.46 dB | slow_hot | extracted svma1 |
+| First integrator settling (leaves) | at most 0.05 % | 0.0133 % | slow_cold | extracted svma1 and int1_sc |
+| First integrator settling (drawn int1) | at most 0.05 % | 0.0118 % | slow_cold | extracted int1 |
+| SVMA1 and SVMA2 loop phase margin | at least 45 deg | 56.41 deg | slow_cold | extracted svma1 |
+| Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0019 FS | typical | extracted svma1 and int1_sc |
+| Bitstream mean error, -0.5, 0, +0.5 FS | at most 0.02 FS | 0.0019 FS | typical | the same |
+| Supply current, 0 FS | at most 25 uA | 15.48 uA | typical | the same |
+| SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -96.11 and -96.35 dBFS | slow_hot | extracted svma1 |
+| Decimator droop at 1 kHz | at most 0.7 dB | 0.6726 dB | RTL | RTL |
+| Decimator setup and hold slack, 5 % derate | at least 0 ns | 3,122 and 0.123 ns | slow, fast | routed |
 
 The other parts are listed below with where they live.
 
@@ -107,8 +126,15 @@ The single-thread CPU time of one whole-modulator run is given below.
 | `modulator_dc`, +0.5 FS, slow_cold, the same | extracted leaves, fingers merged | 864 s |
 | `modulator_dc` at fast_hot, slow_hot (+0.5 FS) and typical (-0.5 FS), `signoff sim` | extracted leaves, fingers merged | 880, 846, 851 s |
 
+| whole clean-clone run of `.ci/run`, commit 6142dfc, 8 cores | as signed off | 27,838 s (27,765 s user, 73 s system), 4,433 s wall |
+
 The figures were measured with `/usr/bin/time` while other runs shared the
-cores. The aim of 180 s is missed. The cause, a Newton runaway in the kit's
+cores. The aim of 180 s for one run is missed, and so are the aims of 30
+minutes and 8,000 s of CPU for the whole CI run. In that run the 23
+whole-modulator runs of `modulator_dc` and the three of `agreement` took 870
+to 1,290 s of wall time each (26,600 s in all, from the times of their run
+files), most of the run's CPU time, and the last 20 minutes of its wall time
+were one run alone, the 114-cycle run with EN toggled. The cause, a Newton runaway in the kit's
 PSP model at clock events, is in the design notes, Section 2.7, and the grid
 that lets the steps grow between clock events in Section 2.13.
 
