@@ -12,82 +12,109 @@ lilac-delta: crossings
 
 Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, by ``make crossings`` with
-``crossings/crossings.toml``. The runs used the schematics of every block
-(``signoff sim`` of that target does not read the layouts), without
-mismatch. Fast and cold at 1.32 V is the ``fast_hot`` corner at -20 C,
-fast and hot at 1.08 V is ``fast_hot`` at 1.08 V, and slow and hot at
-1.32 V is ``slow_hot`` at 1.32 V. Slow and cold at 1.08 V is a sign-off
-corner and runs in CI.
-
-The run was stopped before it finished, to leave the cores to the sign-off
-run, so the fast-and-cold crossing holds ``svma1_gain`` alone. The two
-corners of passives against transistors (``fast_mos_slow_passives``: ff MOS
-with wcs capacitors and resistors at 1.32 V and 85 C; ``slow_mos_fast_passives``:
-ss MOS with bcs passives at 1.08 V and -20 C) did not run, because the
-target passed a wrong ``--at`` argument to them. The target is mended, and
-these runs are still to be made.
+``crossings/crossings.toml``, on the tree of commit df9993c. The runs used
+the extracted ``svma1`` and ``int1_sc`` and the schematics of every other
+block, without mismatch. Fast and cold at 1.32 V is the ``fast_hot`` corner
+at -20 C, fast and hot at 1.08 V is ``fast_hot`` at 1.08 V, and slow and hot
+at 1.32 V is ``slow_hot`` at 1.32 V. Passives against transistors are two
+corners of their own: ``fast_mos_slow_passives`` (ff MOS with wcs capacitors
+and resistors, 1.32 V, 85 C) and ``slow_mos_fast_passives`` (ss MOS with bcs
+passives, 1.08 V, -20 C). Slow and cold at 1.08 V is a sign-off corner and
+runs in CI.
 
 2. Results
 ==========
 
-The table below gives the figures of the runs that completed. Every figure is
-from the schematic.
+The table below gives the figures of every run, misses included. The run
+outputs are under build/crossings/ of that tree.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 24 15 15 15 15 16
 
    * - Bench and row
      - fast_hot, -20 C
      - fast_hot, 1.08 V
      - slow_hot, 1.32 V
+     - ff MOS, wcs passives
+     - ss MOS, bcs passives
    * - ``svma1_gain`` gain (at least 46 dB)
      - 63.8 dB
      - 55.1 dB
      - 56.5 dB
+     - 56.3 dB
+     - 64.0 dB
    * - ``svma1_gain`` operating point (at most 5 mV)
      - 0.98 mV
      - 0.55 mV
      - 0.88 mV
+     - 0.45 mV
+     - 1.41 mV
    * - ``svma1_loop`` least margin (at least 45 deg)
-     - not run
+     - 54.2 deg
      - 59.7 deg
      - 59.2 deg
+     - 59.0 deg
+     - 55.3 deg
    * - ``svma2_loop`` least margin (at least 45 deg)
-     - not run
+     - 76.8 deg
      - 77.6 deg
      - 77.8 deg
+     - 77.8 deg
+     - 76.7 deg
    * - ``int1_settle`` settling error (at most 0.05 %)
-     - not run
-     - 0.0041 %
-     - **0.067 %, missed**
+     - 0.0005 %
+     - 0.0048 %
+     - **0.072 %, missed**
+     - 0.0050 %
+     - 0.0048 %
    * - ``ffsum`` ratios y1/u and y2/u (5 and 10)
-     - not run
+     - 4.96, 9.90
      - 4.96, 9.90
      - 4.97, 9.92
+     - 4.97, 9.92
+     - 4.92, 9.90
    * - ``comparator_offset`` systematic offset
-     - not run
+     - 0.015 mV
+     - 0.015 mV
+     - 0.015 mV
      - 0.015 mV
      - 0.015 mV
    * - ``clkgen`` least non-overlap (at least 10 ns)
-     - not run
+     - 28.3 ns
      - 50.6 ns
      - 60.5 ns
+     - 44.8 ns
+     - **stopped**
    * - ``clkgen`` delayed phase to next phase (at least 5 ns)
-     - not run
+     - 12.8 ns
      - 23.1 ns
      - 27.4 ns
+     - 20.8 ns
+     - **stopped**
+   * - ``clkgen`` strobes in the first cycle, and highest phase with EN low
+     - 0, 0.4 uV
+     - 0, 7.2 uV
+     - 0, 0.3 uV
+     - 0, 7.0 uV
+     - **stopped**
 
-Earlier runs of the loop benches at the crossings, made while the benches
-were changed and not repeated with the final cells, read a common-mode
-margin of 46.8 deg for SVMA1 at fast_hot and -20 C before the CMFB change of
-the design notes (Section 1.6) and 67.5 deg after it.
+The comparator's systematic offset reads the same at every crossing, since
+it lies within the bisection's last step.
 
 3. Open cases
 =============
 
+Two cases are listed and not mended.
+
 The first integrator misses its settling limit at slow_hot and 1.32 V: the
-+1.2 V step from reset ends 0.067 % short of its tenfold reference, while
-the same step reads within 0.01 % at the sign-off corners. The case is
-listed here and is not mended yet. It is not a row of CI, because the
-sign-off configuration takes its corners from the locked limits.
++1.2 V step from reset ends 0.072 % short of its tenfold reference (0.24038
+against 0.24055 V), while every other step there reads within 0.0049 % and
+the same step within 0.0043 % at the sign-off corner at 1.08 V. It is not a
+row of CI, because the sign-off configuration takes its corners from the
+locked limits.
+
+The ``clkgen`` bench stopped at ss MOS with bcs passives, 1.08 V and -20 C,
+with 'timestep too small' at 7.8 us on node ``en``, the Newton runaway of the
+design notes, Section 2.7. The same block ran at slow_cold in the sign-off
+run, where only the passives differ, and in every whole-modulator run of it.
