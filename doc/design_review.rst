@@ -192,7 +192,7 @@ are listed below. Status figures name their runs.
      - Phase wrapped into (-360, 0] before the margin is read, in both loop
        benches; a margin outside 0 to 180 deg fails the row.
      - ``svma1_loop`` and ``svma2_loop`` at the crossings.
-     - fixed; at slow_hot and 1.32 V ``svma1_loop`` reads 59.2 deg and ``svma2_loop`` 77.8 deg (doc/crossings.rst); fast and cold not rerun with the final cells
+     - fixed; at the crossings of doc/crossings.rst (``make crossings``, tree of df9993c) ``svma1_loop`` reads 54.2 to 59.7 deg and ``svma2_loop`` 76.7 to 77.8 deg, fast and cold included
    * - D3
      - SVMA1 wakes as Cs1's charge arrives, slews back almost linearly near
        its tail current, and its settling was measured from reset only.

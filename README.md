@@ -113,9 +113,11 @@ The other parts are listed below with where they live.
 | Decimator through the stock OpenROAD flow | `flow/decimator/`, `benches/decimator.py` | `decimator_flow` |
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
-(`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings that ran are in
-doc/crossings.rst, and one of them misses the settling limit (slow and hot at
-1.32 V, 0.067 %).
+(`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
+(`make crossings` on the tree of df9993c). Two cases there are listed and not
+mended: the first integrator misses the settling limit at slow_hot and
+1.32 V (0.072 %), and the clock generator's bench stopped with 'timestep too
+small' at ss MOS with bcs passives.
 
 The single-thread CPU time of one whole-modulator run is given below.
 
