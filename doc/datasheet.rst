@@ -3,9 +3,9 @@
 .. lilac-delta modulator and decimator, datasheet
 .. ------------------------------------------------------------------------------
 
-==================================================================
+====================================================================
 lilac-delta: second-order delta-sigma modulator with sinc3 decimator
-==================================================================
+====================================================================
 
 1. Description
 ==============

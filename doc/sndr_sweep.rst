@@ -1,5 +1,5 @@
 Model SNDR against tone level, corner slow_hot
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below was made by the real-number model with the parameters of corner slow_hot (ngspice .noise estimate plus kT/C; block transients and DC at this corner), a coherent tone at bin 67 of 65536 cycles after 512 settling cycles, and seed 1.
 

@@ -46,7 +46,7 @@ def table(parameters, rows, seed):
     title = f"Model SNDR against tone level, corner {parameters['corner']}"
     lines = [
         title,
-        "-" * len(title),
+        "~" * len(title),
         "",
         f"The table below was made by the real-number model with the parameters of corner {parameters['corner']} "
         f"({parameters['source']}), a coherent tone at bin {run_model.TONE_BIN} of {run_model.RECORD} cycles after "
