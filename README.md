@@ -129,6 +129,7 @@ The single-thread CPU time of one whole-modulator run is given below.
 | `modulator_dc` at fast_hot, slow_hot (+0.5 FS) and typical (-0.5 FS), `signoff sim` | extracted leaves, fingers merged | 880, 846, 851 s |
 
 | whole clean-clone run of `.ci/run`, commit 6142dfc, 8 cores | as signed off | 27,838 s (27,765 s user, 73 s system), 4,433 s wall |
+| whole clean-clone run of `.ci/run`, commit df9993c, 8 cores (SIGNOFF PASS, both configurations) | as signed off | 25,601 s (25,531 s user, 70 s system), 4,185 s wall |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
 cores. The aim of 180 s for one run is missed, and so are the aims of 30
