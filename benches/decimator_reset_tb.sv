@@ -38,8 +38,9 @@ module decimator_reset_tb;
     endtask
 
     // ---------------------------------------------------------------- sequence
-    // din is left unknown while reset is held, since the bitstream is not
-    // defined before the modulator is enabled.
+    // din is left unknown while reset is held, so that no unknown input may reach
+    // an output through the reset. In the chip DOUT is 1 while EN is low, because
+    // the comparator's latch is preset.
     initial begin
         rst_n = 1'b0;
         din   = 1'bx;

@@ -14,6 +14,9 @@ from measure import MeasureError, run_folder, run_script
 FULL_SCALE_POWER = 0.18     # V^2, full-scale sine, differential
 OSR              = 128
 CI_OVER_CS       = 5.0      # Ci1 over Cs1 in the bench
+THERMAL_TOP      = 1e12     # Hz, end of the thermal integral
+ROW_TOP          = 1e9      # Hz, end of the thermal integral of the row
+TAIL_SHARE       = 0.02     # largest share of the thermal integral in its last decade
 
 # ngspice names a source of a kit MOS "onoise_n.<path>.nsg13_lv_nmos_<source>"
 SOURCE = re.compile(r"^onoise_n\.(?P<path>\S+)\.nsg13_lv_[np]mos_(?P<source>\w+)$")
@@ -121,19 +124,31 @@ def integrate(frequency, density, low, high):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
 
 
+def tail_share(frequency, densities, top):
+    """Share of the thermal output noise up to top that lies in the decade below it."""
+    total = sum(density for (_, part), density in densities.items() if part == "thermal")
+    if np.isscalar(total):
+        raise MeasureError("the spectra hold no thermal source of svma1")
+    whole = integrate(frequency, total, frequency[0], top)
+    if whole <= 0:
+        raise MeasureError("a thermal noise integral of zero")
+    return integrate(frequency, total, top / 10, top) / whole
+
+
 def dbfs(power):
     if power <= 0:
         raise MeasureError("a noise entry of zero power")
     return 10 * math.log10(power / FULL_SCALE_POWER)
 
 
-def entries(frequency, gain, densities, band=1e3, middle=1e5):
+def entries(frequency, gain, densities, band=1e3, middle=1e5, top=THERMAL_TOP, tail=TAIL_SHARE):
     """Thermal and flicker entries referred to the modulator input, with their split by group.
 
     Flicker is integrated at the amplifier's input over 1 Hz to the band edge. The thermal
-    output noise is integrated over the whole spectrum, sampled once a cycle and folded
-    white into the Nyquist band. The closed-loop gain in mid-band is 1/beta, Cp included,
-    since the bench's resistors set it only below about 10 kHz.
+    output noise is integrated up to top, sampled once a cycle and folded white into the
+    Nyquist band. The closed-loop gain in mid-band is 1/beta, Cp included, since the
+    bench's resistors set it only below about 10 kHz. With tail given, the decade below
+    top must hold less than that share of the thermal integral.
     """
     beta_inverse = float(np.interp(middle, frequency, gain))
     if beta_inverse <= 1 + 1 / CI_OVER_CS:
@@ -141,8 +156,13 @@ def entries(frequency, gain, densities, band=1e3, middle=1e5):
     referral = (CI_OVER_CS * (beta_inverse - 1)) ** 2
     flicker = {group: integrate(frequency, density / gain**2, frequency[0], band)
                for (group, part), density in densities.items() if part == "flicker"}
-    thermal = {group: integrate(frequency, density, frequency[0], frequency[-1]) / beta_inverse**2 / OSR
+    thermal = {group: integrate(frequency, density, frequency[0], top) / beta_inverse**2 / OSR
                for (group, part), density in densities.items() if part == "thermal"}
+    if tail is not None:
+        share = tail_share(frequency, densities, top)
+        if not share < tail:
+            raise MeasureError(f"the decade below {top:.3g} Hz holds {100 * share:.3g} % of the thermal noise, "
+                               f"so the integral has not converged")
     return {
         "gain": beta_inverse,
         "referral": referral,
@@ -155,11 +175,18 @@ def entries(frequency, gain, densities, band=1e3, middle=1e5):
 
 def main():
     frequency, gain, output, densities = read_spectra(run_folder() / "spectra.txt")
-    found = entries(frequency, gain, densities)
+
+    # The induced gate noise of the PSP models keeps the output density flat to about
+    # 1 GHz, and it falls off only above a few GHz. The row keeps the 1 GHz integral
+    # on which the budget's target was set. thermal_wide_dbfs runs on to THERMAL_TOP
+    # and is the entry that the model takes.
+    wide = entries(frequency, gain, densities)
+    found = entries(frequency, gain, densities, top=ROW_TOP, tail=None)
     total_in_band = integrate(frequency, output / gain**2, frequency[0], 1e3)
     amplifier = integrate(frequency, sum(densities.values()) / gain**2, frequency[0], 1e3)
 
     print(f"thermal_dbfs = {dbfs(found['thermal']):.3f}")
+    print(f"thermal_wide_dbfs = {dbfs(wide['thermal']):.3f}")
     print(f"flicker_dbfs = {dbfs(found['flicker']):.3f}")
     print(f"input_uv_rms = {1e6 * math.sqrt(amplifier):.4g}")
     print(f"flicker_uv_rms = {1e6 * math.sqrt(sum(found['flicker_groups'].values())):.4g}")

@@ -67,11 +67,14 @@ xrcm   qcm    xa.xcm.cm  rquiet  w=0.5u    l=6760u
 * ---------------------------------------------------------------- analyses
 * KLU breaks .noise, so the sparse solver is chosen. The spectra of every noise
 * source are written out and integrated by the post script, because the
-* integrated summary of ngspice mixes up the sources of an OSDI device.
+* integrated summary of ngspice mixes up the sources of an OSDI device. The sweep
+* runs to 1 THz, because the induced gate noise keeps the output density up for
+* decades above the loop's bandwidth, and the thermal integral must run until it
+* has fallen off.
 .options sparse
 .control
 op
-noise v(outpa, outna) vxp dec 20 1 1g 1
+noise v(outpa, outna) vxp dec 20 1 1t 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames

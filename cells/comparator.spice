@@ -62,4 +62,21 @@ xm26  dn     Q      VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xm27  DOUT   dn     VDD    VDD  sg13_lv_pmos  w=2u    l=0.13u          $ 50 fF pin load in about 1 ns
 xm28  DOUT   dn     VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u
 
+* ---------------------------------------------------------------- wire loads
+* Estimated for a compact drawn latch. Both sides of the latch carry equal loads,
+* since unequal ones show up as systematic offset.
+xw1   tail    VSS  cparasitic  c=2f
+xw2   xa      VSS  cparasitic  c=2f
+xw3   xb      VSS  cparasitic  c=2f
+xw4   sa_set  VSS  cparasitic  c=2f
+xw5   sa_clr  VSS  cparasitic  c=2f
+xw6   set_n   VSS  cparasitic  c=2f
+xw7   clr_n   VSS  cparasitic  c=2f
+xw8   reset   VSS  cparasitic  c=2f
+xw9   ng1     VSS  cparasitic  c=2f
+xw10  q1      VSS  cparasitic  c=2f
+xw11  q2      VSS  cparasitic  c=2f
+xw12  qb1     VSS  cparasitic  c=2f
+xw13  dn      VSS  cparasitic  c=2f
+
 .ends comparator

@@ -33,7 +33,7 @@ xm17  lp     nandp VREFP  VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ VREFP at 0
 xm18  lp     dacn  VREFN  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ VREFN at 0.2 V, NMOS alone
 xm19  rp     P2    VGN    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ virtual ground near VCM
 xm20  rp     P2B   VGN    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
-xm21  VGN    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ clears Ci1 within 0.4 us, slow corner
+xm21  VGN    RST   VCM    VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=2  $ with SVMA1's output switches clears Ci1, tau about 1.6 us at slow_cold
 xm22  VGN    RSTB  VCM    VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
 * Unit capacitors of 1 pF, one instance per drawn unit

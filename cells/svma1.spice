@@ -10,7 +10,7 @@
 * slow_hot, checked with the svma1_noise bench.
 xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=80u    l=2u     ng=16  $ 2 uA, 0.05 uA/sq
 xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=80u    l=2u     ng=16
-xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=186u   l=2u     ng=24  $ 2 uA, bulk on source for headroom, PMOS flicker is 2.7 times NMOS
+xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=186u   l=2u     ng=24  $ 2 uA, bulk on source for headroom, 2.33 times the NMOS area at 2.7 times its flicker per area
 xmi4   gnn    INN    tp     tp     sg13_lv_pmos  w=186u   l=2u     ng=24
 
 * ---------------------------------------------------------------- tails

@@ -6,8 +6,10 @@
 .subckt svma2 VDD VSS INP INN OUTP OUTN VCM ON ONB VBN VCASN VCASP
 
 * ---------------------------------------------------------------- input pairs
-* SVMA1 scaled to a third of its current at the same densities, so the shared
-* cascode gates fit. Its offset is shaped by the first integrator.
+* SVMA1 scaled to a third of its current, with its mirrors at the same current
+* densities, so the shared cascode gates fit. The input pairs are denser (0.25
+* against 0.05 uA/sq in the NMOS pair), since their offset and noise are shaped
+* by the first integrator.
 xmi1   gpp    INP    tn     VSS    sg13_lv_nmos  w=5.4u   l=2u     ng=2   $ 0.67 uA, weak inversion
 xmi2   gpn    INN    tn     VSS    sg13_lv_nmos  w=5.4u   l=2u     ng=2
 xmi3   gnp    INP    tp     tp     sg13_lv_pmos  w=8u     l=1u     ng=2   $ 0.67 uA, bulk on source for headroom

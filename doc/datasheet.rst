@@ -87,7 +87,7 @@ The decimator (module ``sinc3_decimator``) has the ports below.
      - 256 kHz, the modulator's CLK
    * - rst_n
      - in
-     - asynchronous reset, active low, clears every register
+     - reset, active low, clears every register (released as Section 8 gives)
    * - din
      - in
      - bitstream (1 is +1, 0 is -1)
@@ -171,9 +171,59 @@ output, SVMA1's offset, the first integrator's settling error as a table over
 step and starting y1, the noise, and the comparator's offset and hysteresis.
 The noise is a ``.noise`` estimate of SVMA1 in its P2 configuration plus the
 kT/C of Cs1 and Cs2, because ngspice has no periodic noise analysis, and it
-enters the model from seeded generators. ``model/spectrum.py`` measures SNDR
-and SFDR by FFT of 65,536 cycles with a coherent tone at 262 Hz and a Hann
-window.
+enters the model from seeded generators. The thermal part is integrated to
+1 THz, since the induced gate noise of the PSP models keeps the output density
+up for decades above the loop's bandwidth. The decade below 1 THz must hold
+less than 2 % of the integral, or the characterisation fails. The
+``svma1_noise_thermal`` row keeps the 1 GHz integral on which the budget's
+target was set, and is met only on it. A ``signoff sim`` run of
+``svma1_noise`` at slow_hot read -96.11 dBFS to 1 GHz and -95.03 dBFS to
+1 THz (``thermal_wide_dbfs``), the latter the entry of the model. ``model/spectrum.py``
+measures SNDR and SFDR by FFT of 65,536 cycles with a coherent tone at 262 Hz
+and a Hann window.
+
+The loop coefficients of the model come from the sources below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Coefficient
+     - Value
+     - Source
+   * - c1 and c2 (Cff1 and Cff2 over Cff0)
+     - measured at each corner
+     - ``ratio_y1`` and ``ratio_y2`` of the ``ffsum`` bench, run by the characterisation
+   * - SVMA1's feedback factor in P2
+     - measured at each corner
+     - mid-band closed-loop gain of the ``svma1_noise`` bench, which holds the
+       design's Cs1 and Ci1 and 20 fF of wiring at each virtual ground
+   * - a1, a2 (Cs1/Ci1, Cs2/Ci2)
+     - 0.2, 0.5
+     - design values, not measured
+   * - Cp/Ci2 of the second integrator
+     - 0.05
+     - estimate, not measured
+   * - integrator state after EN low
+     - zero
+     - not measured, because EN is held low for at least four cycles, about
+       ten time constants of Ci1's reset at slow_cold (1.6 us in a transient
+       of the schematics of SVMA1 and int1_sc alone, outside the benches)
+
+The ``model`` bench runs the tone with six fixed noise seeds (1 to 6) from
+one compiled model. Its ``sndr_db`` and ``sfdr_db`` are the lowest of the six,
+and it prints the mean and the spread (highest minus lowest) of each beside
+them. In a ``signoff sim`` run of the ``model`` bench at slow_hot on the tree
+of this revision, the SNDR of the six seeds read 81.27 to 82.06 dB (mean
+81.57 dB) and the SFDR 91.85 to 94.12 dB, with c1 = 4.965, c2 = 9.920 and a
+feedback factor of 0.823. That run took 164 s of CPU.
+
+The model leaves out the following, so its figures do not cover them:
+
+- noise of the references VREFP and VREFN and of VCM,
+- charge injection and clock feedthrough of the switches,
+- any error of the transient that a DC bitstream mean does not show, since
+  the model is compared with the transistors on that mean alone (below).
 
 The spectrum below is that of a -6 dBFS tone with the parameters of slow_hot,
 drawn by ``doc/plots.py`` from the parameter file of ``make sweep``.
@@ -212,8 +262,47 @@ for X and Z from reset on. The kit's stock OpenROAD flow places and routes it
 (1,052 cells after synthesis, 16,558 um2 at 38 % utilisation, in a
 ``signoff sim`` run of ``decimator_flow`` at typical), and it is timed at the
 slow and fast corners with a 5 % derate. Its rows are in Section 4. In the
-sign-off run the worst setup slack is 3,122 ns, set by the port budgets, and
-the worst hold slack 0.123 ns, at the fast corner.
+sign-off run, with a fifth of a period as the input delay of every port, the
+worst setup slack is 3,122 ns, set by the port budgets, and the worst hold
+slack 0.123 ns, at the fast corner.
+
+The modulator's DOUT changes a few to some tens of nanoseconds after the
+falling CLK edge, when the comparator strobes at the end of P1, and holds
+until the next falling edge. The flow's constraint therefore gives ``din`` an
+input delay after the rising edge of half a period (1,953 ns) at least and
+100 ns more at most. With that constraint a ``signoff sim`` run of
+``decimator_flow`` at typical read a worst setup slack of 1,849.7 ns (slow
+corner, on ``din``) and a worst hold slack of 0.125 ns (fast corner, between
+registers).
+
+``rst_n`` may be asserted at any time but must be released synchronously to
+``clk``, since its release is timed against the rising edge with an input
+delay of a fifth of a period. The decimator's latency is given below. The
+alias attenuation is by analysis, from the response of a sinc3 by 32 at
+256 kHz, relative to DC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Quantity
+     - Value
+     - Unit
+   * - Pipeline, ``din`` to the integrator sampled by the combs
+     - 3
+     - clocks
+   * - Group delay of the filter
+     - 46.5
+     - clocks
+   * - First ``dvalid`` after ``rst_n`` is released
+     - 32nd rising edge
+     - clk
+   * - Attenuation of 7 kHz, which aliases to 1 kHz
+     - 51.3
+     - dB
+   * - Attenuation of 9 kHz, which aliases to 1 kHz
+     - 57.9
+     - dB
 
 9. Layout of the first integrator
 =================================

@@ -148,7 +148,7 @@ Its cases are listed below.
        +32767.
      - Decimator bench with constant-1 and constant-0 bitstreams expecting
        +32767 and -32768; the fault ``decimator_comb_width`` narrows the last comb to 16 bits.
-     - fixed; ``decimator`` reads no failure, and the fault is caught with 66 failed checks
+     - fixed; ``decimator`` reads no failure, and the fault is caught with 56 failed checks
    * - C2
      - Settling and DC errors are signed, but their rows have only an upper
        limit, so an incomplete rise or a low mean passes.
@@ -220,3 +220,120 @@ are listed below. Status figures name their runs.
      - ``svma1_noise`` at slow_hot with its own rows; ``tests/test_budget.py``
        against the bench.
      - fixed at slow_hot: -96.2 dBFS thermal and -96.3 dBFS flicker on the extracted SVMA1; flicker budget within 0.9 dB of the bench, thermal budget 1.2 dB optimistic (a listed miss in ``tests/test_budget.py``); thermal -95.1 dBFS at fast_hot, not a row
+
+5. Review of the drawn first integrator, the model and the decimator (E1 to E8)
+===============================================================================
+
+The landing with the drawn first integrator, the model and the decimator was
+read block by block, its extraction was compared net by net, the noise and
+spectrum arithmetic was redone from the model's own run, and the decimator
+was run against an independent sinc3 reference. The cases found are listed
+below. Status figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The class-AB section does not boost. With the outputs held and vid
+       swept to +-0.3 V at typical, SVMA1's output current peaks at 3.1 uA
+       against a 4 to 4.5 uA tail, because the PMOS output composite falls
+       into triode under its fixed cascode gate.
+     - blocks
+     - Cascode gates biased so that the output composites stay saturated at
+       the peak current, then kz swept in SVMA1 and SVMA2.
+     - A DC peak-current bench of each SVMA at every corner against
+       I_max = (1 + kz/2) kb I_tail, and the wake-up recovery in
+       ``int1_settle``.
+     - open; covered by the next stage of work
+   * - E2
+     - The PMOS pair's source ``tp`` floats while SVMA1 is off and leaks to
+       0.012 V during a long reset. At slow_hot and 1.32 V the first P2 after
+       reset settles to 0.0723 % against 0.05 %.
+     - row
+     - ``tp`` held near its on-state level while SVMA1 is off.
+     - ``int1_settle`` at slow_hot and 1.32 V, kept as a row.
+     - open; covered by the next stage of work
+   * - E3
+     - The drawn first integrator is not symmetric: VGP carries 349.2 fF
+       and VGN 307.2 fF, the inputs couple to ``tp`` unequally, the mirror
+       gates differ by 43 to 45 %, and INN couples 10.9 fF to the P1 clock.
+     - margin
+     - Both halves routed as mirror images, with shields and no clock beside
+       an input.
+     - A script that reads the extraction and prints each differential
+       pair's capacitance and each cross-coupling, held to a few per cent.
+     - open; covered by the next stage of work
+   * - E4
+     - One CI run costs 25,600 to 27,800 s of CPU, about 3.7 hours on a
+       2-core machine against the 2 hours of a landing.
+     - blocks
+     - A plain clock generator with fast edges and few devices, then the
+       tolerances and step limits relaxed with the bitstream means unchanged.
+     - ``make cputime`` at four corners and the CPU time of one clean-clone
+       CI run.
+     - in work
+   * - E5
+     - The clock generator's bench stops with 'timestep too small' at ss MOS
+       with bcs passives.
+     - margin
+     - The bench gets the step control of the whole-modulator deck.
+     - The crossing rerun.
+     - in work
+   * - E6
+     - The flow's constraint gave ``din`` 781 ns as both its least and its
+       largest input delay, as if the bitstream changed soon after the rising
+       edge, while DOUT changes a few to some tens of ns after the falling
+       edge. The datasheet gave neither the latency nor the alias
+       attenuation, nor the rule for releasing ``rst_n``.
+     - margin
+     - ``din`` is constrained from half a period to half a period plus 100 ns
+       after the rising edge. Datasheet Section 8 gives the latency (3 clocks
+       of pipeline, 46.5 clocks of group delay, first ``dvalid`` at the 32nd
+       edge), the alias attenuation by analysis (51.3 dB at 7 kHz, 57.9 dB at
+       9 kHz) and the synchronous release of ``rst_n``. The reset test's
+       comment on ``din`` before EN is corrected.
+     - ``signoff sim signoff/modulator.toml decimator_flow --corner typical``.
+     - fixed; that run read a worst setup slack of 1,849.7 ns (slow, on
+       ``din``), a worst hold slack of 0.125 ns (fast) and no routing
+       violation; the first ``dvalid`` at the 32nd edge was checked in a
+       scratch Icarus run of the RTL
+   * - E7
+     - The model took c1 = 5, c2 = 10, its feedback factors and a complete
+       reset as constants, its SNDR came from one noise seed (in the review's
+       run seeds 1 to 6 at slow_hot spread over 1.1 dB), and its thermal noise integral stopped
+       at 1 GHz, where the induced gate noise is still high.
+     - margin
+     - c1 and c2 from ``ffsum`` and SVMA1's feedback factor from
+       ``svma1_noise`` at each corner, in the parameter file. a1, a2, Cp/Ci2
+       and the reset are stated as design values or estimates. SNDR and
+       SFDR are the lowest of six seeds, with the mean and spread printed.
+       The thermal integral runs to 1 THz and fails unless its last decade
+       holds less than 2 %. Datasheet Section 7 lists what the model leaves
+       out.
+     - ``signoff sim signoff/modulator.toml model --corner slow_hot``;
+       ``tests/test_model.py``, ``tests/test_characterise.py`` and
+       ``tests/test_measure.py``.
+     - fixed at slow_hot: SNDR 81.27 dB (mean 81.57, spread 0.79), SFDR
+       91.85 dB, c1 = 4.965, c2 = 9.920, feedback factor 0.823, 164 s of CPU;
+       the other corners not run yet; the stretch SNDR is missed there; the
+       ``svma1_noise_thermal`` row keeps the 1 GHz integral (-96.11 dBFS,
+       -95.03 dBFS to 1 THz in a ``signoff sim`` run at slow_hot)
+   * - E8
+     - Comments stated wrong figures: Ci1 clearing within 0.4 us at the slow
+       corner, SVMA2 at SVMA1's densities, a PMOS to NMOS flicker ratio of
+       2.7 beside areas in 2.33, a shared centroid for xmb and xmf, and 66
+       failed checks for the decimator fault.
+     - margin
+     - Comments corrected in ``int1_sc``, ``svma1``, ``svma2`` and the layout
+       script, and in Section 3 of this table.
+     - A transient of SVMA1 and ``int1_sc`` with RST on, outside the
+       benches; the ``decimator`` bench on a copy with the fault's patch.
+     - fixed; the reset's time constant read about 1.6 us at slow_cold and
+       0.45 us at slow_hot, and the fault's bench printed 56 failed checks

@@ -233,7 +233,8 @@ def floorplan(drawing, devices):
     # PMOS pair in the tp well
     pmos_pair = tied(drawing, pair(devices, "xmi3", "xmi4"), "tp")
 
-    # xmb and xmf set the CMFB's offset, so they share a centroid.
+    # xmb and xmf set the CMFB's offset. Each is a single finger, so they are
+    # placed side by side and do not share a centroid.
     cmfb_pair = pair(devices, "xmb", "xmf", per_unit=1)
 
     def capacitor(name):

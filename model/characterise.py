@@ -314,7 +314,7 @@ def svma1_offset(offset_mv):
 def comparator_entries(trip_high, trip_low, resolution, weight_u, sum_offset):
     """Comparator offset and hysteresis at the modulator's input scale (V).
 
-    The sum node carries weight_u (u + 5 y1 + 10 y2) + sum_offset and the comparator
+    The sum node carries weight_u (u + c1 y1 + c2 y2) + sum_offset and the comparator
     decides high above its trip point, so the offset added to the sum is
     (sum_offset - trip) / weight_u, with the trip point taken midway between the two
     previous decisions. The hysteresis is the full width between them, positive when
@@ -329,6 +329,22 @@ def comparator_entries(trip_high, trip_low, resolution, weight_u, sum_offset):
         hysteresis = 0.0
     trip = (trip_high + trip_low) / 2
     return (sum_offset - trip) / weight_u, hysteresis / weight_u
+
+
+def feedback_factor(gain_mid):
+    """SVMA1's feedback factor in P2 from the noise bench's mid-band closed-loop gain (1/beta)."""
+    if not math.isfinite(gain_mid) or gain_mid <= 1.0:
+        raise MeasureError(f"a mid-band gain of {gain_mid} gives no feedback factor")
+    return 1.0 / gain_mid
+
+
+def feedforward_weights(values):
+    """c1 and c2 relative to c0 from the ffsum ratios, each positive, since Cff1 is cross-coupled."""
+    weights = {"c1": values["ratio_y1"], "c2": values["ratio_y2"]}
+    for key, value in weights.items():
+        if not value > 0:
+            raise MeasureError(f"the ffsum bench gives {key} = {value}, not positive")
+    return weights
 
 
 def dbfs(power):
@@ -370,22 +386,27 @@ def characterise():
     rows = settling_rows(errors, starts)
 
     # SVMA1's noise is a .noise estimate in its P2 configuration plus kT/C, because
-    # ngspice has no periodic noise analysis.
+    # ngspice has no periodic noise analysis. The thermal integral runs to the end of
+    # the sweep and fails unless the density has fallen off there.
     run("noise")
     frequency, gain, _, densities = noise.read_spectra(folder / "spectra.txt")
     found = noise.entries(frequency, gain, densities)
+    # The bench holds the design's Cs1 and Ci1 with 20 fF of wiring, not the drawn
+    # virtual grounds, so beta leaves the layout's share of Cp out.
+    beta = feedback_factor(found["gain"])
     capacitors = read_values(run("caps"), ["cs1_f", "cs2_f"])
     powers = noise_entries(found["thermal"], found["flicker"], capacitors["cs1_f"], capacitors["cs2_f"], temperature)
 
     # feedforward sum and comparator
-    weights = read_values(run("ffsum"), ["weight_u", "offset_mv"])
+    weights = read_values(run("ffsum"), ["weight_u", "ratio_y1", "ratio_y2", "offset_mv"])
+    feedforward = feedforward_weights(weights)
     trip_high, trip_low, resolution = read_trips(run("comparator"))
     comparator_offset, hysteresis = comparator_entries(trip_high, trip_low, resolution, weights["weight_u"],
                                                        weights["offset_mv"] / 1000)
 
     parameters = {
         "corner":     corner,
-        "source":     "ngspice .noise estimate plus kT/C; block transients and DC at this corner",
+        "source":     "ngspice .noise estimate to 1 THz plus kT/C; block transients and DC at this corner",
         "svma1_gain": {"vod_v": vod1.tolist(), "gain_vv": gain1.tolist()},
         "svma2_gain": {"vod_v": vod2.tolist(), "gain_vv": gain2.tolist()},
         "svma1_offset_v": offset,
@@ -393,6 +414,8 @@ def characterise():
         "noise":      powers,
         "comparator_offset_v":     comparator_offset,
         "comparator_hysteresis_v": hysteresis,
+        "feedforward":             feedforward,
+        "svma1_beta":              beta,
     }
     path = folder / "params.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")
@@ -406,6 +429,9 @@ def characterise():
     print(f"flicker_noise_dbfs = {dbfs(powers['input_flicker_v2']):.2f}")
     print(f"comparator_offset_mv = {1000 * comparator_offset:.4g}")
     print(f"comparator_hysteresis_mv = {1000 * hysteresis:.4g}")
+    print(f"model_c1 = {feedforward['c1']:.4f}")
+    print(f"model_c2 = {feedforward['c2']:.4f}")
+    print(f"model_beta = {beta:.4f}")
     print("CPU seconds by part: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
           + f", total {sum(cpu.values()):.1f}")
     return path

@@ -9,13 +9,10 @@ module modulator_model;
 
     // ---------------------------------------------------------------- design constants
     localparam real FULL_SCALE = 0.6;        // V differential, also the DAC level
-    localparam real A1         = 0.2;        // Cs1 / Ci1
-    localparam real A2         = 0.5;        // Cs2 / Ci2
-    localparam real C0         = 1.0;        // Cff0 : Cff1 : Cff2
-    localparam real C1         = 5.0;
-    localparam real C2         = 10.0;
-    localparam real P1         = 0.019;      // Cp / Ci1, input gates plus 0.15 pF
-    localparam real P2         = 0.05;       // Cp / Ci2, estimated
+    localparam real A1         = 0.2;        // Cs1 / Ci1, design value
+    localparam real A2         = 0.5;        // Cs2 / Ci2, design value
+    localparam real C0         = 1.0;        // Cff0, the weights below are relative to it
+    localparam real P2         = 0.05;       // Cp / Ci2, estimated, not measured
     localparam real PERIOD     = 3906.25;    // ns, 256 kHz
     localparam real PI         = 3.141592653589793;
 
@@ -34,6 +31,8 @@ module modulator_model;
     real table_y [TABLES][POINTS];
     int  table_points [TABLES];
 
+    real c1, c2;                             // Cff1 / Cff0 and Cff2 / Cff0, from the ffsum bench
+    real p1;                                 // Cp / Ci1, from SVMA1's feedback factor in the noise bench
     real svma1_offset;                       // V, added to the input of the first integrator
     real comparator_offset;                  // V, at the input scale
     real comparator_hysteresis;              // V, full width, negative where the last decision is disfavoured
@@ -170,6 +169,8 @@ module modulator_model;
         flicker_start();
 
         // EN low: integrating capacitors reset, latch preset to 1
+        // The reset is taken as complete and is not characterised. EN is held low for
+        // at least four cycles, about ten time constants of Ci1's reset at slow_cold.
         y1 = 0.0;
         y2 = 0.0;
         bit_value = 1.0;
@@ -189,7 +190,7 @@ module modulator_model;
         // P1: second integrator takes y1(n-1), comparator fires at the end
         x2 = y1 + int2_white * int2_gauss();
         y2 = integrate(y2, x2, A2, P2, interpolate(GAIN2, y2));
-        sum = C0 * u + C1 * y1 + C2 * y2 + comparator_offset;
+        sum = C0 * u + c1 * y1 + c2 * y2 + comparator_offset;
         // Hysteresis favours the previous bit (a negative width, the other one), and a tie gives +1.
         threshold = -0.5 * comparator_hysteresis * bit_value;
         // The first strobe after EN is masked, so cycle 0 keeps the preset.
@@ -198,7 +199,7 @@ module modulator_model;
 
         // P2: first integrator takes input minus DAC
         step = u1 - FULL_SCALE * bit_value;
-        y1 = integrate(y1, step, A1, P1, interpolate(GAIN1, y1)) + settling_error(step, y1);
+        y1 = integrate(y1, step, A1, p1, interpolate(GAIN1, y1)) + settling_error(step, y1);
 
         if (y1 != y1 || y2 != y2)
             $fatal(1, "integrator state is not a number at cycle %0d", cycle);

@@ -34,12 +34,15 @@ RECORD          = 1 << 16             # cycles of the spectrum
 SETTLING        = 512                 # cycles before the record
 TONE_BIN        = spectrum.TONE_BIN
 SEED            = 1
+SEEDS           = (1, 2, 3, 4, 5, 6)  # noise seeds of the command; the worst sets its figures
+A1              = 0.2                 # Cs1 / Ci1, as A1 in modulator.sv
 TABLE_POINTS    = 32                  # POINTS in modulator.sv
 FLICKER_CORNERS = 10 ** (np.arange(-1, 8) / 2)   # Hz, two a decade from 0.32 Hz to 3.2 kHz
 DC_SETTLING     = 16                  # cycles, as in the modulator_dc bench
 DC_MEASURED     = 64
 
-NOISE_KEYS = ("input_white_v2", "input_flicker_v2", "int2_white_v2")
+NOISE_KEYS       = ("input_white_v2", "input_flicker_v2", "int2_white_v2")
+FEEDFORWARD_KEYS = ("c1", "c2")
 
 
 class ModelError(Exception):
@@ -138,6 +141,18 @@ def check_parameters(parameters):
         raise ModelError("a noise power is negative")
     hysteresis = number(entry(parameters, "comparator_hysteresis_v", "the parameter file"), "comparator_hysteresis_v")
 
+    # The weights are those of the sum over that of u. A weight that is not positive
+    # is a sign error in the sum, on which the loop diverges.
+    feedforward = entry(parameters, "feedforward", "the parameter file")
+    weights = {key: number(entry(feedforward, key, "feedforward"), f"feedforward.{key}") for key in FEEDFORWARD_KEYS}
+    for key, value in weights.items():
+        if value <= 0.0:
+            raise ModelError(f"feedforward.{key} is {value}, not positive")
+
+    beta = number(entry(parameters, "svma1_beta", "the parameter file"), "svma1_beta")
+    if not 0.5 < beta <= 1 / (1 + A1):
+        raise ModelError(f"svma1_beta of {beta} lies outside 0.5 to {1 / (1 + A1):.4f} (Ci1 / (Ci1 + Cs1))")
+
     return {
         "corner":                corner,
         "source":                source,
@@ -149,6 +164,8 @@ def check_parameters(parameters):
         "comparator_offset":     number(entry(parameters, "comparator_offset_v", "the parameter file"),
                                         "comparator_offset_v"),
         "comparator_hysteresis": hysteresis,
+        "feedforward":           weights,
+        "int1_parasitic":        1 / beta - 1 - A1,
     }
 
 
@@ -220,6 +237,9 @@ def parameters_include(model):
             lines.append(f"    table_x[{name}][{index}] = {real(x)};  table_y[{name}][{index}] = {real(y)};")
 
     lines += [
+        f"    c1 = {real(model['feedforward']['c1'])};",
+        f"    c2 = {real(model['feedforward']['c2'])};",
+        f"    p1 = {real(model['int1_parasitic'])};",
         f"    svma1_offset = {real(model['svma1_offset'])};",
         f"    comparator_offset = {real(model['comparator_offset'])};",
         f"    comparator_hysteresis = {real(model['comparator_hysteresis'])};",
@@ -356,13 +376,32 @@ def tone_figures(parameters, tone_dbfs, tone_bin=TONE_BIN, record=RECORD, seed=S
     return spectrum.sndr_db(bits, tone_bin), spectrum.sfdr_db(bits, tone_bin)
 
 
+def worst_of(values, what):
+    """Lowest, mean and spread (highest minus lowest) of one figure over the seeds."""
+    values = [number(value, what) for value in values]
+    if not values:
+        raise ModelError(f"no {what} to summarise")
+    return min(values), sum(values) / len(values), max(values) - min(values)
+
+
+def seed_figures(parameters, tone_dbfs, tone_bin=TONE_BIN, record=RECORD, seeds=SEEDS, folder=None):
+    """SNDR and SFDR (dB) of each seed, from one compiled model."""
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise ModelError(f"the seeds must be given once each, got {list(seeds)}")
+    parameters = parameters_of(parameters)
+    with work_folder(folder) as place:
+        program = build(parameters, place)
+        figures = [tone_figures(parameters, tone_dbfs, tone_bin, record, seed=seed, program=program) for seed in seeds]
+    return [sndr for sndr, _ in figures], [sfdr for _, sfdr in figures]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="SNDR and SFDR of the modulator model for one parameter file")
     parser.add_argument("parameters", help="parameter file (JSON) of one corner")
     parser.add_argument("--tone-dbfs", type=float, required=True, help="tone level (dBFS)")
     parser.add_argument("--tone-bin", type=int, default=TONE_BIN)
     parser.add_argument("--record", type=int, default=RECORD, help="cycles of the spectrum")
-    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="noise seeds, the worst is printed")
     parser.add_argument("--noiseless", action="store_true", help="set every noise power to zero")
     parser.add_argument("--folder", help="build folder (default: $SIGNOFF_DIR, else a temporary folder)")
     options = parser.parse_args(arguments)
@@ -373,8 +412,10 @@ def main(arguments=None):
             parameters = noiseless(parameters)
         if not math.isfinite(options.tone_dbfs):
             raise ModelError("the tone level is not finite")
-        sndr, sfdr = tone_figures(parameters, options.tone_dbfs, options.tone_bin, options.record,
-                                  options.seed, options.folder)
+        sndrs, sfdrs = seed_figures(parameters, options.tone_dbfs, options.tone_bin, options.record,
+                                    options.seeds, options.folder)
+        sndr = worst_of(sndrs, "SNDR")
+        sfdr = worst_of(sfdrs, "SFDR")
     except (ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         return 1
@@ -382,8 +423,14 @@ def main(arguments=None):
     # The source text is for the record, so an equals sign in it is dropped to keep it from reading as a figure.
     note = f"model of corner {parameters['corner']}, noise from {parameters['source']}".replace("=", " ")
     print(note)
-    print(f"sndr_db = {sndr:.2f}")
-    print(f"sfdr_db = {sfdr:.2f}")
+    print("seeds " + " ".join(str(seed) for seed in options.seeds) + ", SNDR "
+          + " ".join(f"{value:.2f}" for value in sndrs) + " dB, SFDR " + " ".join(f"{value:.2f}" for value in sfdrs) + " dB")
+    print(f"sndr_db = {sndr[0]:.2f}")
+    print(f"sndr_mean_db = {sndr[1]:.2f}")
+    print(f"sndr_spread_db = {sndr[2]:.2f}")
+    print(f"sfdr_db = {sfdr[0]:.2f}")
+    print(f"sfdr_mean_db = {sfdr[1]:.2f}")
+    print(f"sfdr_spread_db = {sfdr[2]:.2f}")
     return 0
 
 

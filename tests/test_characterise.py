@@ -140,6 +140,37 @@ def test_noise_entries_bad_input_fails(arguments):
         characterise.noise_entries(*arguments, 27.0)
 
 
+FFSUM_NAMES = ["weight_u", "ratio_y1", "ratio_y2", "offset_mv"]
+
+
+def test_feedforward_weights_from_the_ffsum_log():
+    values = characterise.read_values(case("characterise_ffsum.log"), FFSUM_NAMES)
+    assert characterise.feedforward_weights(values) == {"c1": 4.965, "c2": 9.92}
+
+
+def test_uncrossed_feedforward_weight_fails():
+    values = characterise.read_values(case("characterise_ffsum_uncrossed.log"), FFSUM_NAMES)
+    with pytest.raises(MeasureError, match="c1"):
+        characterise.feedforward_weights(values)
+
+
+@pytest.mark.parametrize("name", ["characterise_ffsum_garbled.log", "characterise_ffsum_no_y2.log"])
+def test_garbled_or_missing_feedforward_weight_fails(name):
+    with pytest.raises(MeasureError, match="ratio_y2"):
+        characterise.read_values(case(name), FFSUM_NAMES)
+
+
+def test_feedback_factor_known_answer():
+    assert characterise.feedback_factor(1.2155) == pytest.approx(0.822707, rel=1e-6)
+    assert characterise.feedback_factor(2.5) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.8, -1.2, math.nan, math.inf])
+def test_feedback_factor_without_gain_fails(gain):
+    with pytest.raises(MeasureError):
+        characterise.feedback_factor(gain)
+
+
 def test_svma1_offset_enters_u_with_opposite_sign():
     assert characterise.svma1_offset(0.5) == pytest.approx(-5e-4)
     assert characterise.svma1_offset(-1.25) == pytest.approx(1.25e-3)

@@ -335,11 +335,14 @@ def test_settle_accepts_equal_repeats(tmp_path):
 
 
 # ---------------------------------------------------------------- noise.py
-def write_spectra(path, gain=1.25, flicker=1e-12, white=1e-16, bench=1e-14, words=None):
-    """A noise1 plot as wrdata writes it: an input flicker source, an input thermal source and a bench resistor."""
-    frequency = np.logspace(0, 9, 181)
+def write_spectra(path, gain=1.25, flicker=1e-12, white=1e-16, bench=1e-14, words=None, top=1e12, corner=1e9):
+    """A noise1 plot as wrdata writes it: an input flicker source, an input thermal source and a bench resistor.
+
+    The thermal density is flat to corner and falls as 1/f^2 above it.
+    """
+    frequency = np.logspace(0, math.log10(top), round(20 * math.log10(top)) + 1)
     flicker_out = np.sqrt(flicker / frequency) * gain
-    white_out = np.full_like(frequency, math.sqrt(white))
+    white_out = np.sqrt(white / (1 + (frequency / corner) ** 2))
     bench_out = np.full_like(frequency, math.sqrt(bench))
     output = np.sqrt(flicker_out**2 + white_out**2 + bench_out**2)
     names = words or ["frequency", "frequency", "inoise_spectrum", "onoise_n.xa.xmi1.nsg13_lv_nmos_flicker",
@@ -358,8 +361,10 @@ def test_noise_known_answer(tmp_path):
     found = figures(done.stdout)
     # 1e-12 ln(1000) V^2 at the input, times (5 x 0.25)^2, over 0.18 V^2
     assert found["flicker_dbfs"] == pytest.approx(10 * math.log10(1e-12 * math.log(1000) * 1.5625 / 0.18), abs=0.02)
-    # 1e-16 V^2/Hz over 1 GHz at the output, over 1.25^2 and 128, times 1.5625
-    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(1e-7 / 128 / 0.18), abs=0.02)
+    # 1e-16 V^2/Hz with a corner at 1 GHz holds pi/4 of 1e-7 V^2 up to 1 GHz and about
+    # pi/2 of it in all, over 1.25^2 and 128, times 1.5625
+    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(math.pi / 4 * 1e-7 / 128 / 0.18), abs=0.02)
+    assert found["thermal_wide_dbfs"] == pytest.approx(10 * math.log10(math.pi / 2 * 1e-7 / 128 / 0.18), abs=0.02)
     assert found["referral_db"] == pytest.approx(10 * math.log10(1.5625), abs=1e-3)
     assert found["flicker_input_pct"] == pytest.approx(100)
     assert 0 < found["bench_pct"] < 100
@@ -369,7 +374,8 @@ def test_noise_gain_moves_the_entries(tmp_path):
     write_spectra(tmp_path / "spectra.txt", gain=1.5)
     found = figures(run_post("noise.py", tmp_path).stdout)
     assert found["referral_db"] == pytest.approx(10 * math.log10(2.5**2), abs=1e-3)
-    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(1e-7 / 2.25 / 128 * 6.25 / 0.18), abs=0.02)
+    assert found["thermal_dbfs"] == pytest.approx(10 * math.log10(math.pi / 4 * 1e-7 / 2.25 / 128 * 6.25 / 0.18),
+                                                  abs=0.02)
 
 
 def test_noise_extracted_names_count_as_one_group(tmp_path):
@@ -383,7 +389,8 @@ def test_noise_extracted_names_count_as_one_group(tmp_path):
     assert "flicker_input_pct" not in found
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short_row", "no_device", "low_gain"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_row", "no_device", "low_gain", "ends_at_1ghz",
+                                    "flat_to_the_end"])
 def test_noise_refuses(tmp_path, damage):
     path = tmp_path / "spectra.txt"
     if damage == "garbled":
@@ -399,6 +406,10 @@ def test_noise_refuses(tmp_path, damage):
                                    "onoise_ry_thermal", "onoise_rz_thermal", "onoise_rw_thermal", "onoise_spectrum"])
     elif damage == "low_gain":
         write_spectra(path, gain=1.1)
+    elif damage == "ends_at_1ghz":
+        write_spectra(path, top=1e9)
+    elif damage == "flat_to_the_end":
+        write_spectra(path, corner=1e15)
     done = run_post("noise.py", tmp_path)
     assert done.returncode != 0
     assert "noise:" in done.stderr

@@ -56,6 +56,25 @@ def test_tone_matches_budget_loop(ideal_program):
     assert np.array_equal(bits, expected)
 
 
+def test_measured_weights_match_budget_loop(tmp_path):
+    # The loop with c1 = 4.8 and c2 = 9.5 against the budget's loop with the same capacitors
+    weighted = changed(IDEAL, feedforward={"c1": 4.8, "c2": 9.5})
+    design = budget.Design(cff1=480e-15, cff2=950e-15)
+    count, level = 3000, 0.37
+    bits = run_model.dc_bits(weighted, level, cycles=count, folder=tmp_path)
+    expected, _, _ = budget.simulate(np.full(count, level * FULL_SCALE), design)
+    nominal, _, _ = budget.simulate(np.full(count, level * FULL_SCALE))
+    assert np.array_equal(bits, expected)
+    assert not np.array_equal(bits, nominal)
+
+
+@pytest.mark.parametrize("beta, parasitic", [(1 / 1.25, 0.05), (1 / 1.2155, 0.0155), (1 / 1.2, 0.0)])
+def test_beta_sets_the_virtual_ground_load(beta, parasitic):
+    model = run_model.check_parameters(changed(IDEAL, svma1_beta=beta))
+    assert model["int1_parasitic"] == pytest.approx(parasitic, abs=1e-12)
+    assert re.search(r"^\s*p1 = (\S+);$", run_model.parameters_include(model), re.MULTILINE)
+
+
 def test_preset_and_first_decision(tmp_path):
     bits = run_model.dc_bits(IDEAL, -0.5, folder=tmp_path)
     assert len(bits) == 80
@@ -152,14 +171,41 @@ def figure_lines(text):
     return re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.MULTILINE)
 
 
-def test_command_prints_two_figures(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), str(CASES / "params_ideal.json"),
-                             "--tone-dbfs", "-6", "--record", "16384", "--tone-bin", "37", "--folder", str(tmp_path)],
+def test_command_prints_worst_of_the_seeds(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), str(CASES / "params_typical.json"),
+                             "--tone-dbfs", "-6", "--record", "16384", "--tone-bin", "37", "--seeds", "2", "5",
+                             "--folder", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    figures = dict(figure_lines(result.stdout))
-    assert list(figures) == ["sndr_db", "sfdr_db"]
-    assert float(figures["sndr_db"]) > 70.0
+    figures = {name: float(value) for name, value in figure_lines(result.stdout)}
+    assert list(figures) == ["sndr_db", "sndr_mean_db", "sndr_spread_db", "sfdr_db", "sfdr_mean_db", "sfdr_spread_db"]
+
+    each = [run_model.tone_figures(TYPICAL, -6, 37, 16384, seed=seed, folder=tmp_path) for seed in (2, 5)]
+    sndrs, sfdrs = [sndr for sndr, _ in each], [sfdr for _, sfdr in each]
+    assert sndrs[0] != sndrs[1]
+    assert figures["sndr_db"] == pytest.approx(min(sndrs), abs=0.006)
+    assert figures["sndr_mean_db"] == pytest.approx(sum(sndrs) / 2, abs=0.006)
+    assert figures["sndr_spread_db"] == pytest.approx(abs(sndrs[0] - sndrs[1]), abs=0.006)
+    assert figures["sfdr_db"] == pytest.approx(min(sfdrs), abs=0.006)
+
+
+@pytest.mark.parametrize("values", [[82.0, 81.09, 81.5], [81.5, 81.09, 82.0], [81.09, 82.0, 81.5]])
+def test_worst_of_in_any_order(values):
+    lowest, mean, spread = run_model.worst_of(values, "SNDR")
+    assert lowest == 81.09
+    assert mean == pytest.approx(81.53)
+    assert spread == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize("values", [[], [82.0, math.nan], [82.0, "81"], [82.0, None]])
+def test_worst_of_without_values_fails(values):
+    with pytest.raises(run_model.ModelError):
+        run_model.worst_of(values, "SNDR")
+
+
+def test_repeated_seed_fails(tmp_path):
+    assert run_model.main([str(CASES / "params_ideal.json"), "--tone-dbfs", "-6", "--seeds", "3", "3",
+                           "--folder", str(tmp_path)]) == 1
 
 
 def test_signoff_folder_is_used(tmp_path, monkeypatch):
@@ -184,7 +230,7 @@ def write(folder, text):
 def bad_files():
     typical = json.loads((CASES / "params_typical.json").read_text())
     cases = {"garbled": "{\"corner\": \"typical\", \"svma1_gain\": ["}
-    for key in ("svma1_gain", "settling", "noise", "comparator_offset_v", "corner"):
+    for key in ("svma1_gain", "settling", "noise", "comparator_offset_v", "corner", "feedforward", "svma1_beta"):
         cases[f"no {key}"] = json.dumps({name: value for name, value in typical.items() if name != key})
     missing_flicker = copy.deepcopy(typical)
     del missing_flicker["noise"]["input_flicker_v2"]
@@ -196,6 +242,11 @@ def bad_files():
     cases["short curve"] = text.replace('"gain_vv": [150, 290, 340, 300, 160]', '"gain_vv": [150, 290, 340, 300]')
     cases["zero gain"] = text.replace("[210,", "[0,")
     cases["negative noise"] = text.replace('"int2_white_v2": 3.3e-08', '"int2_white_v2": -3.3e-08')
+    cases["uncrossed c1"] = text.replace('"c1": 4.965', '"c1": -4.965')
+    cases["no c2"] = text.replace(', "c2": 9.92', '')
+    cases["text c2"] = text.replace('"c2": 9.92', '"c2": "9.92"')
+    cases["beta above Ci/(Ci + Cs)"] = text.replace('"svma1_beta": 0.8227', '"svma1_beta": 0.85')
+    cases["beta halved"] = text.replace('"svma1_beta": 0.8227', '"svma1_beta": 0.41135')
     for name, case in cases.items():
         assert case != text, name
     return cases
