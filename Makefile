@@ -5,9 +5,11 @@
 
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+RUN_MINUTES := 7
+STOP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime crossings sweep gds layout plot clean
+.PHONY: setup run test pytest signoff budget cputime stoptest crossings sweep gds layout plot clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -23,9 +25,17 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ---------------------------------------------------------------- main run
-# The whole modulator on transistors at typical, +0.5 FS, printing its bitstream mean.
+# The whole modulator on transistors at typical, +0.5 FS, printing its bitstream mean,
+# its error and the supply current.
 run: setup layout
-	signoff sim signoff/modulator.toml modulator_dc --corner typical --samples 0 --at vin_fs=0.5 --at en_toggle=0 --out build/run
+	@echo "Whole modulator on transistors at typical, +0.5 FS: 85 CLK cycles from a supply ramp,"
+	@echo "one ngspice run on one core, about $(RUN_MINUTES) minutes on an 8-core machine."
+	@signoff sim signoff/modulator.toml modulator_dc --corner typical --samples 0 --at vin_fs=0.5 \
+	  --at en_toggle=0 -j 1 --out build/run; status=$$?; folder=$$(echo build/run/spec/modulator_dc/typical_*); \
+	sed -n 's/^mean_fs = \(.*\)/bitstream mean:  \1 FS/p; s/^error_fs = \(.*\)/mean error:      \1 FS/p' \
+	  $$folder/post.log | sort; \
+	sed -n 's/^idd_ua *= *\([^ ]*\).*/supply current:  \1 uA/p' $$folder/run.log; \
+	exit $$status
 
 budget: setup
 	$(PYTHON) -m model.budget
@@ -73,13 +83,25 @@ signoff:
 	exit $$status
 
 # ---------------------------------------------------------------- records
-# Single-thread CPU time of the whole-modulator run at two corners.
+# Single-thread CPU time of the whole-modulator run at the four corners, one after another.
 cputime: layout
-	@for corner in typical slow_cold; do \
+	@for corner in typical slow_cold slow_hot fast_hot; do \
 	  /usr/bin/time -f "modulator_dc $$corner: %U s user, %S s system" \
 	    signoff sim signoff/modulator.toml modulator_dc --corner $$corner --samples 0 \
 	      --at vin_fs=0.5 --at en_toggle=0 -j 1 --out build/cputime_$$corner | tail -n 2; \
 	done
+
+# ---------------------------------------------------------------- stop test
+# The whole modulator over many cycles at the four corners and five inputs, outside
+# CI, with the decision check of every run. Each run records STOP_CYCLES decisions.
+STOP_CYCLES ?= 300
+STOP_INPUTS := -0.8,-0.5,0,0.5,0.8
+
+stoptest: setup layout
+	@mkdir -p build/stoptest
+	signoff sim signoff/modulator.toml modulator_dc --corner typical,slow_cold,slow_hot,fast_hot --samples 0 \
+	  --at vin_fs=$(STOP_INPUTS) --at en_toggle=0 --at cycles=$(STOP_CYCLES) -j $(STOP_JOBS) \
+	  --out build/stoptest/runs 2>&1 | tee build/stoptest/summary.txt
 
 # ---------------------------------------------------------------- model sweep
 # SNDR and SFDR of the model against tone level, outside CI, with the parameters

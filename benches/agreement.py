@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import decisions                                                               # noqa: E402
 from dcmean import MEASURED, SETTLING, read_decisions                          # noqa: E402
 from measure import MeasureError, run_folder, run_script, undecided, weighted_mean  # noqa: E402
 
@@ -34,7 +35,7 @@ def write_deck(folder, vin_fs):
         f".include {os.environ['SIGNOFF_NETLIST']}\n"
         f".include {ROOT / 'cells' / 'int1.spice'}\n"
         f".include {ROOT / 'cells' / 'modulator.spice'}\n"
-        f".param vin_fs={vin_fs} en_toggle=0\n"
+        f".param vin_fs={vin_fs} en_toggle=0 cycles={SETTLING + MEASURED}\n"
         f".include {ROOT / 'benches' / 'modulator_dc.inc'}\n"
         ".end\n")
     return deck
@@ -57,15 +58,22 @@ def run_transistors(folder):
     if failed:
         raise MeasureError(f"whole-modulator run failed: {', '.join(failed)}")
 
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = {}
-    for vin_fs, (_, _, run) in runs.items():
-        samples, stream = read_decisions(run, vdd)
+    return read_runs({vin_fs: run for vin_fs, (_, _, run) in runs.items()}, float(os.environ["SIGNOFF_VDD"]))
+
+
+def read_runs(runs, vdd):
+    """Bits and decision faults of the run folder of each input."""
+    bits, faults = {}, {name: [] for name in decisions.FIGURES}
+    for vin_fs, run in runs.items():
+        waves = decisions.read_record(run)
+        samples, stream = read_decisions(waves, vdd)
         count = undecided(samples, vdd)
         if count:
             raise MeasureError(f"{count} undecided decisions at vin_fs = {vin_fs}")
         bits[vin_fs] = stream
-    return bits
+        for name, found in decisions.check(waves, vdd).items():
+            faults[name] += [f"{tag(vin_fs)}: {line}" for line in found]
+    return bits, faults
 
 
 # ---------------------------------------------------------------- comparison
@@ -114,7 +122,7 @@ def main():
                       for vin_fs in INPUTS}
     except ModelError as error:
         raise MeasureError(f"model: {error}") from None
-    transistor_bits = run_transistors(folder / "transistors")
+    transistor_bits, faults = run_transistors(folder / "transistors")
 
     worst, differences, first = compare(model_bits, transistor_bits)
     print(f"dc_mean_diff_fs = {worst:.6g}")
@@ -124,6 +132,7 @@ def main():
         for name, bits in (("transistors", transistor_bits), ("model", model_bits)):
             pattern = "".join("1" if bit > 0 else "0" for bit in bits[vin_fs])
             print(f"{name:<11} {tag(vin_fs)}: {pattern}")
+    decisions.report(faults)
 
 
 if __name__ == "__main__":

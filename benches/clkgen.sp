@@ -18,6 +18,12 @@ rclk  clk_src  clk  1k
 ven   en_src   0  pwl(0 0 6u 0 6.005u {vdd} 28.3u {vdd} 28.305u 0)
 ren   en_src   en  1k
 
+* ---------------------------------------------------------------- time-point grid
+* Short steps only around the CLK edges from the second rising edge on, long ones
+* between, as in the whole-modulator deck (design notes, Section 2.15).
+.param tgrid0=3.90625u tfall=1.95125u tper=3.90625u
+.include step_grid.inc
+
 * ---------------------------------------------------------------- device under test
 xdut  vdd 0 clk en p1 p1b p1d p1db p2 p2b p2d p2db strb rst rstb clkgen
 
@@ -39,7 +45,10 @@ xl11  rstb 0 cparasitic c=60f
 * from the third cycle, the current from cycles three to five.
 .control
 save v(vdd) v(en) v(p1) v(p1b) v(p1d) v(p2) v(p2d) v(strb) v(rst) i(vsup)
-tran 5n 29.5u
+* Step control of the whole-modulator deck, over the configuration's options.
+option reltol=1e-3 trtol=3
+tran 5n 29.5u 0 100n
+rusage traniter tranpoints accept rejected trantime
 let vmid = v(vdd)[length(v(vdd)) - 1]/2
 set vmid = "$&vmid"
 

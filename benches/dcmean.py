@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # dcmean.py
-# Bitstream mean error of the modulator_dc run
+# Bitstream mean error and decision check of the modulator_dc run
 # ------------------------------------------------------------------------------
 
 import os
-from pathlib import Path
 
-from measure import MeasureError, dc_error_fs, read_wrdata, rising_crossings, run_folder, run_script
+import decisions
+from measure import MeasureError, dc_error_fs, rising_crossings, run_folder, run_script
 from measure import sample_after_edges, to_bits, undecided, weighted_mean
 
 SETTLING  = 16
@@ -24,10 +24,8 @@ def setting(name):
         raise MeasureError(f"{name} = {value!r} is not a number") from None
 
 
-def read_decisions(folder, vdd):
+def read_decisions(waves, vdd):
     """DOUT after each CLK edge from the last rise of EN, SETTLING + MEASURED of them, and their bits."""
-    waves = read_wrdata(Path(folder) / "dout.txt", ["time", "v(clk)", "v(dout)", "v(en)"])
-
     # DOUT after each CLK edge once EN is up. The last rise of EN counts, so a
     # run with EN toggled is measured after it was enabled again.
     enable = rising_crossings(waves["time"], waves["v(en)"], vdd / 2)
@@ -45,13 +43,17 @@ def read_decisions(folder, vdd):
 def main():
     vin_fs = setting("SIGNOFF_VIN_FS")
     vdd = setting("SIGNOFF_VDD")
-    samples, bits = read_decisions(run_folder(), vdd)
+    waves = decisions.read_record(run_folder())
+    samples, bits = read_decisions(waves, vdd)
+    faults = decisions.check(waves, vdd)
+
     measured = bits[SETTLING:]
     print(f"error_fs = {dc_error_fs(measured, vin_fs):.6g}")
     print(f"mean_fs = {weighted_mean(measured):.6g}")
     print(f"undecided = {undecided(samples, vdd)}")
     pattern = "".join("1" if bit > 0 else "0" for bit in bits)
     print(f"bitstream: {pattern[:SETTLING]} {pattern[SETTLING:]}")
+    decisions.report(faults)
 
 
 if __name__ == "__main__":

@@ -93,6 +93,11 @@ def rising_crossings(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_crossings(time, signal, level):
+    """Times at which signal falls through level."""
+    return rising_crossings(time, -np.asarray(signal, dtype=float), -level)
+
+
 def sample_after_edges(time, clock, signal, vdd, delay, start=-math.inf):
     """Signal at each rising crossing of clock at VDD/2 after start, plus delay.
 

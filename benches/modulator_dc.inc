@@ -8,7 +8,7 @@
 .param ten={tclk0 + 3.25*tclk}
 .param toff={ten + 30.25*tclk} ton2={ten + 34.25*tclk}
 .param tmeas0={tclk0 + 4*tclk + 16*tclk} tmeas1={tclk0 + 4*tclk + 80*tclk}
-.param tstop={tclk0 + (4 + 81 + 34*en_toggle)*tclk}
+.param tstop={tclk0 + (5 + cycles + 34*en_toggle)*tclk}
 
 * ---------------------------------------------------------------- supply
 * No series resistor on the supply. With one, gear integration stops at a logic
@@ -43,27 +43,17 @@ ven   enx    0     pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n*en_toggl
 ren   enx    en    200
 
 * ---------------------------------------------------------------- time-point grid
-* A source with a corner every 2 ns for 120 ns after each CLK edge, loaded only by
-* its own resistor. Its corners are breakpoints, so the clock events are crossed in
-* steps of 2 ns or less while steps of up to 10 ns are allowed elsewhere (design
-* notes, Section 2.13).
-vgrid grid   0     pwl(0 0 {tclk0} 0 {tclk0+2n} 0 {tclk0+4n} 0 {tclk0+6n} 0 {tclk0+8n} 0 {tclk0+10n} 0 {tclk0+12n} 0
-+                        {tclk0+14n} 0 {tclk0+16n} 0 {tclk0+18n} 0 {tclk0+20n} 0 {tclk0+22n} 0 {tclk0+24n} 0 {tclk0+26n} 0 {tclk0+28n} 0
-+                        {tclk0+30n} 0 {tclk0+32n} 0 {tclk0+34n} 0 {tclk0+36n} 0 {tclk0+38n} 0 {tclk0+40n} 0 {tclk0+42n} 0 {tclk0+44n} 0
-+                        {tclk0+46n} 0 {tclk0+48n} 0 {tclk0+50n} 0 {tclk0+52n} 0 {tclk0+54n} 0 {tclk0+56n} 0 {tclk0+58n} 0 {tclk0+60n} 0
-+                        {tclk0+62n} 0 {tclk0+64n} 0 {tclk0+66n} 0 {tclk0+68n} 0 {tclk0+70n} 0 {tclk0+72n} 0 {tclk0+74n} 0 {tclk0+76n} 0
-+                        {tclk0+78n} 0 {tclk0+80n} 0 {tclk0+82n} 0 {tclk0+84n} 0 {tclk0+86n} 0 {tclk0+88n} 0 {tclk0+90n} 0 {tclk0+92n} 0
-+                        {tclk0+94n} 0 {tclk0+96n} 0 {tclk0+98n} 0 {tclk0+100n} 0 {tclk0+102n} 0 {tclk0+104n} 0 {tclk0+106n} 0 {tclk0+108n} 0
-+                        {tclk0+110n} 0 {tclk0+112n} 0 {tclk0+114n} 0 {tclk0+116n} 0 {tclk0+118n} 0 {tclk0+120n} 0 {tclk0+tclk/2} 0 r={tclk0})
-rgrid grid   0     1k
+* Short steps only around the CLK edges, long ones between (design notes, Section 2.15).
+.param tgrid0={tclk0} tfall={tclk/2} tper={tclk}
+.include step_grid.inc
 
 * ---------------------------------------------------------------- device under test
 xmod  vddm 0 inp inn vrefp vrefn vcm ibias clk en dout  modulator
 cout  dout   0     50f
 
 * ---------------------------------------------------------------- measures
-.save v(clk) v(dout) v(en) i(vmeas)
-.tran 5n {tstop} 0 10n
+.save v(clk) v(dout) v(en) i(vmeas) v(xmod.strb) v(xmod.p1) v(xmod.sump) v(xmod.sumn)
+.tran 5n {tstop} 0 100n
 .meas tran idd avg i(vmeas) from={tmeas0 + 34*en_toggle*tclk} to={tmeas1 + 34*en_toggle*tclk}
 .meas tran idd_ua param='idd*1e6'
 
@@ -72,8 +62,12 @@ cout  dout   0     50f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* Step control of this deck, over the configuration's options (design notes,
+* Section 2.15): the grid places the time points at the events.
+option reltol=1e-3 trtol=3
 run
-wrdata dout.txt v(clk) v(dout) v(en)
+rusage traniter tranpoints accept rejected trantime
+wrdata dout.txt v(clk) v(dout) v(en) v(xmod.strb) v(xmod.p1) v(xmod.sump) v(xmod.sumn)
 quit
 .endc
 

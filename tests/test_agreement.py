@@ -99,3 +99,38 @@ def test_model_against_itself_reads_zero(tmp_path):
 def test_model_bits_shift_by_one_sample_behind_the_preset():
     sampled = agreement.as_sampled(np.array([1.0, -1.0, -1.0, 1.0]))
     assert sampled.tolist() == [1.0, 1.0, -1.0, -1.0]
+
+
+# ---------------------------------------------------------------- transistor records
+def write_runs(folder, strays):
+    from tests import records
+    from tests.test_measure import PATTERN, bits_to_levels
+    runs = {}
+    for vin_fs in agreement.INPUTS:
+        run = folder / agreement.tag(vin_fs)
+        run.mkdir()
+        records.write_wrdata(run / "dout.txt", records.modulator_waves(bits_to_levels(PATTERN),
+                                                                        strays=strays.get(vin_fs, ())))
+        runs[vin_fs] = run
+    return runs
+
+
+def test_records_read_with_no_fault(tmp_path):
+    bits, faults = agreement.read_runs(write_runs(tmp_path, {}), 1.2)
+    assert sorted(bits) == sorted(agreement.INPUTS)
+    assert all(len(stream) == BITS for stream in bits.values())
+    assert all(not found for found in faults.values())
+
+
+def test_fault_named_with_its_input(tmp_path):
+    _, faults = agreement.read_runs(write_runs(tmp_path, {0.0: [(30, 15e-9)]}), 1.2)
+    assert len(faults["stray_transitions"]) == 1
+    assert faults["stray_transitions"][0].startswith("p00: ") and "cycle 30" in faults["stray_transitions"][0]
+    assert not faults["start_faults"] and not faults["wrong_bits"]
+
+
+def test_missing_record_fails(tmp_path):
+    runs = write_runs(tmp_path, {})
+    (runs[-0.5] / "dout.txt").unlink()
+    with pytest.raises(MeasureError):
+        agreement.read_runs(runs, 1.2)

@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
+from tests.records import modulator_waves, write_wrdata  # noqa: E402
 
 VDD    = 1.2
 PERIOD = 3.90625e-6
@@ -48,14 +49,6 @@ def logic_waves(levels, before=3, en_at=2.5):
     for name, points in (("v(clk)", clock_points), ("v(dout)", dout_points), ("v(en)", enable)):
         columns[name] = np.interp(time, [p[0] for p in points], [p[1] for p in points])
     return columns
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    for row in zip(*columns.values()):
-        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bits_to_levels(bits):
@@ -197,7 +190,7 @@ def test_undecided_counts_mid_rail_only():
 
 # ---------------------------------------------------------------- dcmean.py
 def test_dcmean_three_to_one(tmp_path):
-    write_wrdata(tmp_path / "dout.txt", logic_waves(bits_to_levels(PATTERN)))
+    write_wrdata(tmp_path / "dout.txt", modulator_waves(bits_to_levels(PATTERN)))
     done = run_post("dcmean.py", tmp_path, vin_fs=0.5, vdd=VDD)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -210,7 +203,7 @@ def test_dcmean_three_to_one(tmp_path):
 def test_dcmean_window(tmp_path):
     # Settling bits and the cycles after the window are -1, so a window off by one reads below 1.
     bits = [1] + [-1] * 15 + [1] * 64
-    write_wrdata(tmp_path / "dout.txt", logic_waves(bits_to_levels(bits)))
+    write_wrdata(tmp_path / "dout.txt", modulator_waves(bits_to_levels(bits)))
     done = run_post("dcmean.py", tmp_path, vin_fs=1.0, vdd=VDD)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["mean_fs"] == pytest.approx(1.0, abs=1e-12)
@@ -218,7 +211,7 @@ def test_dcmean_window(tmp_path):
 
 @pytest.mark.parametrize("vin_fs", [0.45, 0.55])
 def test_dcmean_error_is_absolute(tmp_path, vin_fs):
-    write_wrdata(tmp_path / "dout.txt", logic_waves(bits_to_levels(PATTERN)))
+    write_wrdata(tmp_path / "dout.txt", modulator_waves(bits_to_levels(PATTERN)))
     done = run_post("dcmean.py", tmp_path, vin_fs=vin_fs, vdd=VDD)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["error_fs"] == pytest.approx(0.05, abs=1e-9)
@@ -227,7 +220,7 @@ def test_dcmean_error_is_absolute(tmp_path, vin_fs):
 def test_dcmean_counts_undecided(tmp_path):
     levels = bits_to_levels(PATTERN)
     levels[3], levels[40] = 0.5 * VDD, 0.2 * VDD
-    write_wrdata(tmp_path / "dout.txt", logic_waves(levels))
+    write_wrdata(tmp_path / "dout.txt", modulator_waves(levels))
     done = run_post("dcmean.py", tmp_path, vin_fs=0.5, vdd=VDD)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["undecided"] == 2
@@ -237,10 +230,7 @@ def test_dcmean_starts_at_last_enable(tmp_path):
     # EN falls and rises again inside the first ten cycles; a window taken from
     # the first rise would start in the -1 bits ahead of the second.
     bits = [-1] * 10 + [1] + [-1] * 15 + [1] * 64
-    waves = logic_waves(bits_to_levels(bits))
-    first, second = 2.5 * PERIOD, 12.5 * PERIOD
-    waves["v(en)"] = np.interp(waves["time"], [0, first, first + 1e-9, 6.2 * PERIOD, 6.2 * PERIOD + 1e-9, second, second + 1e-9],
-                               [0, 0, VDD, VDD, 0, 0, VDD])
+    waves = modulator_waves(bits_to_levels(bits), enables=((2.5, 6.2), (12.5, None)))
     write_wrdata(tmp_path / "dout.txt", waves)
     done = run_post("dcmean.py", tmp_path, vin_fs=1.0, vdd=VDD)
     assert done.returncode == 0, done.stderr
@@ -248,7 +238,7 @@ def test_dcmean_starts_at_last_enable(tmp_path):
 
 
 def test_dcmean_needs_eighty_edges(tmp_path):
-    waves = logic_waves(bits_to_levels(PATTERN[:70]))
+    waves = modulator_waves(bits_to_levels(PATTERN[:70]))
     write_wrdata(tmp_path / "dout.txt", {name: column[waves["time"] <= 74 * PERIOD] for name, column in waves.items()})
     done = run_post("dcmean.py", tmp_path, vin_fs=0.5, vdd=VDD)
     assert done.returncode != 0
@@ -256,7 +246,7 @@ def test_dcmean_needs_eighty_edges(tmp_path):
 
 
 def test_dcmean_needs_enable(tmp_path):
-    waves = logic_waves(bits_to_levels(PATTERN))
+    waves = modulator_waves(bits_to_levels(PATTERN))
     waves["v(en)"] = np.zeros_like(waves["time"])
     write_wrdata(tmp_path / "dout.txt", waves)
     assert run_post("dcmean.py", tmp_path, vin_fs=0.5, vdd=VDD).returncode != 0
@@ -264,7 +254,7 @@ def test_dcmean_needs_enable(tmp_path):
 
 @pytest.mark.parametrize("settings", [{"vdd": VDD}, {"vin_fs": 0.5}, {"vin_fs": "half", "vdd": VDD}])
 def test_dcmean_needs_its_settings(tmp_path, settings):
-    write_wrdata(tmp_path / "dout.txt", logic_waves(bits_to_levels(PATTERN)))
+    write_wrdata(tmp_path / "dout.txt", modulator_waves(bits_to_levels(PATTERN)))
     done = run_post("dcmean.py", tmp_path, **settings)
     assert done.returncode != 0
     assert "error_fs" not in done.stdout
