@@ -8,7 +8,9 @@
 .param ten={tclk0 + 3.25*tclk}
 .param toff={ten + 30.25*tclk} ton2={ten + 34.25*tclk}
 .param tmeas0={tclk0 + 4*tclk + 16*tclk} tmeas1={tclk0 + 4*tclk + 80*tclk}
-.param tstop={tclk0 + (5 + cycles + 34*en_toggle)*tclk}
+* tstop is written without spaces, so that the sign-off command, which reads a
+* parameter line up to its first space, sees that the deck uses cycles.
+.param tstop={tclk0+(5+cycles+34*en_toggle)*tclk}
 
 * ---------------------------------------------------------------- supply
 * No series resistor on the supply. With one, gear integration stops at a logic
