@@ -65,8 +65,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 * Step control of this deck, over the configuration's options (design notes,
-* Section 2.15): the grid places the time points at the events.
-option reltol=1e-3 trtol=3
+* Section 2.15): the grid places the time points at the events; trtol=1, since
+* with trtol=3 one mismatch sample parted from the tight run at a decision 5.7 mV
+* from zero.
+option reltol=1e-3 trtol=1
 run
 rusage traniter tranpoints accept rejected trantime
 wrdata dout.txt v(clk) v(dout) v(en) v(xmod.strb) v(xmod.p1) v(xmod.sump) v(xmod.sumn)
