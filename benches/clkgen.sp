@@ -45,12 +45,13 @@ xl11  rstb 0 cparasitic c=60f
 * from the third cycle, the current from cycles three to five.
 .control
 save v(vdd) v(en) v(p1) v(p1b) v(p1d) v(p2) v(p2d) v(strb) v(rst) i(vsup)
-* Tolerances of the whole-modulator deck, over the configuration's options, with a
-* 10 ns limit. With its 100 ns limit the bench stopped with 'timestep too small'
-* in 4 of 72 runs over the corners, supplies and temperatures: three in the
-* supply's 1 us ramp and one 1.5 ns into EN's rise, which lies outside the grid
-* (design notes, Section 2.15). With 10 ns all 72 completed, at 6,054 to 6,353
-* time points a run.
+* The whole-modulator deck's reltol, over the configuration's options, with
+* trtol=3 and a 10 ns limit. With a 100 ns limit the bench stopped with 'timestep
+* too small' in 4 of 72 runs over the corners, supplies and temperatures: three in
+* the supply's 1 us ramp and one 1.5 ns into EN's rise, which lies outside the
+* grid. With 10 ns all 72 completed, at 6,054 to 6,353 time points a run; with
+* 10 ns and trtol=1, two stopped, 2.3 ns into EN's rise and 1.5 ns into its fall
+* (design notes, Section 2.16).
 option reltol=1e-3 trtol=3
 tran 5n 29.5u 0 10n
 rusage traniter tranpoints accept rejected trantime
