@@ -12,7 +12,7 @@ lilac-delta: crossings
 
 Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, by ``make crossings`` with
-``crossings/crossings.toml``, on the tree of commit df9993c. The runs used
+``crossings/crossings.toml``, on a clean clone of commit 0bda349. The runs used
 the extracted ``svma1`` and ``int1_sc`` and the schematics of every other
 block, without mismatch. Fast and cold at 1.32 V is the ``fast_hot`` corner
 at -20 C, fast and hot at 1.08 V is ``fast_hot`` at 1.08 V, and slow and hot
@@ -79,42 +79,46 @@ outputs are under build/crossings/ of that tree.
      - 0.015 mV
      - 0.015 mV
      - 0.015 mV
-     - 0.015 mV
+     - -0.015 mV
    * - ``clkgen`` least non-overlap (at least 10 ns)
-     - 28.3 ns
-     - 50.6 ns
-     - 60.5 ns
-     - 44.8 ns
-     - **stopped**
+     - 16.4 ns
+     - 26.6 ns
+     - 25.5 ns
+     - 21.8 ns
+     - 26.1 ns
    * - ``clkgen`` delayed phase to next phase (at least 5 ns)
-     - 12.8 ns
-     - 23.1 ns
-     - 27.4 ns
-     - 20.8 ns
-     - **stopped**
+     - 8.1 ns
+     - 13.2 ns
+     - 12.7 ns
+     - 10.8 ns
+     - 13.0 ns
    * - ``clkgen`` strobes in the first cycle, and highest phase with EN low
-     - 0, 0.4 uV
+     - 0, 0.6 uV
+     - 0, 7.1 uV
+     - 0, 0.2 uV
      - 0, 7.2 uV
-     - 0, 0.3 uV
-     - 0, 7.0 uV
-     - **stopped**
+     - 0, 0.6 uV
 
-The comparator's systematic offset reads the same at every crossing, since
-it lies within the bisection's last step.
+The comparator's systematic offset reads the same size at every crossing,
+since it lies within the bisection's last step. The clock generator is the
+one of long-channel inverter pairs (design notes, Section 2.15), so its
+gaps are shorter than in the record of the earlier generator, and its bench
+ran with a 10 ns step limit (design notes, Section 2.16).
 
 3. Open cases
 =============
 
-Two cases are listed and not mended.
+One case is listed and not mended.
 
 The first integrator misses its settling limit at slow_hot and 1.32 V: the
 +1.2 V step from reset ends 0.072 % short of its tenfold reference (0.24038
 against 0.24055 V), while every other step there reads within 0.0049 % and
 the same step within 0.0043 % at the sign-off corner at 1.08 V. It is not a
 row of CI, because the sign-off configuration takes its corners from the
-locked limits.
+locked limits. The cause is the PMOS pair's source left floating while
+SVMA1 is off (design review, E2).
 
-The ``clkgen`` bench stopped at ss MOS with bcs passives, 1.08 V and -20 C,
-with 'timestep too small' at 7.8 us on node ``en``, the Newton runaway of the
-design notes, Section 2.7. The same block ran at slow_cold in the sign-off
-run, where only the passives differ, and in every whole-modulator run of it.
+The ``clkgen`` bench, which stopped at ss MOS with bcs passives in the
+record of df9993c, completed at every crossing in this run, and in a sweep
+of 72 runs over the six corners of ``crossings.toml``, nine supplies and
+three temperatures (design notes, Section 2.16).

@@ -149,7 +149,7 @@ by the loop. The ``svma1_offset`` and ``comparator_offset`` rows of
 Section 4 give the mean plus and minus three sigma over the 16 mismatch
 samples of the sign-off run, and are reported without a limit. In that run
 SVMA1's input offset spans -1.24 to +1.37 mV, inside the 3 mV of the DC
-budget, and the comparator's -10.4 to +10.1 mV at its input.
+budget, and the comparator's -8.90 to +8.65 mV at its input.
 
 6. Supply current
 =================
@@ -245,9 +245,9 @@ At typical the model and the transistors are compared by the ``agreement``
 bench, which runs both from the same reset and EN release at -0.5, 0 and
 +0.5 FS and prints the largest difference of the bitstream means and the
 first bit at which each pair of bitstreams differs. In the sign-off run of
-Section 4 the means differ by 0.0019 FS at each input, against 0.01 FS, and
-the bitstreams first differ at bits 38, 9 and 26 of 80 (-0.5, 0 and
-+0.5 FS). The model's bits are compared as DOUT is sampled, one CLK edge
+Section 4 the means differ by 0, 0.0019 and 0.0019 FS at -0.5, 0 and
++0.5 FS, against 0.01 FS, and the bitstreams first differ at bits 41, 9 and
+34 of 80. The model's bits are compared as DOUT is sampled, one CLK edge
 after each decision.
 
 8. Decimator
@@ -262,9 +262,8 @@ for X and Z from reset on. The kit's stock OpenROAD flow places and routes it
 (1,052 cells after synthesis, 16,558 um2 at 38 % utilisation, in a
 ``signoff sim`` run of ``decimator_flow`` at typical), and it is timed at the
 slow and fast corners with a 5 % derate. Its rows are in Section 4. In the
-sign-off run, with a fifth of a period as the input delay of every port, the
-worst setup slack is 3,122 ns, set by the port budgets, and the worst hold
-slack 0.123 ns, at the fast corner.
+sign-off run, with the input timing of ``din`` given below, the worst setup
+slack is 1,850 ns and the worst hold slack 0.125 ns, at the fast corner.
 
 The modulator's DOUT changes a few to some tens of nanoseconds after the
 falling CLK edge, when the comparator strobes at the end of P1, and holds

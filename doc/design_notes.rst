@@ -342,3 +342,287 @@ the integrators are reset only while EN is low, for four cycles or more.
 The characterisation now keeps the measured start of each held step and
 requires only that it lies on its nominal side and at least halfway there.
 The datasheet asks for EN to be held low for at least four CLK cycles.
+
+2.15 Clock generator and step control of the whole-modulator run
+----------------------------------------------------------------
+
+*Clock generator.* Each delay element of the earlier clock generator charged
+a 21 fF capacitor through a PMOS of 8 um length, a linear ramp of about 25
+ns into a small inverter. Section 2.7 found that the Newton runaways start
+after such ramps, where the truncation error is nil and the step doubles up
+to the threshold crossing. Each delay is now two inverters of 4.5 um channel
+length, about 5 ns a stage and 11 to 17 ns a delay over the corners, so
+every node moves about as fast as the one before it and none waits on a
+ramp. The generator holds 122 transistors (114 before) of the 343 in the
+modulator. In the whole-modulator runs at +0.5 FS of the reference below,
+P1 falls 0.5 to 1.3 ns after the falling CLK edge, the strobe rises 1.2 to
+2.7 ns after it, and the next phase rises 22 to 34 ns after each edge (fast_hot
+fastest, slow_hot slowest).
+
+*Decisions checked.* A run with looser settings, on the revision before
+this one, flipped a decided StrongARM between strobes while every row still
+passed (design review, E9). Every whole-modulator run now saves CLK, EN,
+the strobe, P1 and the sum nodes, and its post script
+(``benches/decisions.py``) fails it, naming the cycle, where DOUT changes
+more than 10 ns after a strobe, where the first P1 does not come at the
+first CLK edge after EN, or where a bit disagrees with the sign of the sum
+at its strobe while that sum is beyond 15 mV (about four times the
+comparator's offset sigma over mismatch). The counts are rows held at zero
+in ``signoff/modulator.toml``.
+
+*Step control.* A setting is kept only if, at every corner and over the 16
+mismatch samples of CI, the decision check reads zero and each bitstream
+mean equals that of the reference (2 ns grid for 120 ns after each CLK
+edge, 10 ns limit, ``reltol=1e-4 trtol=1``) within 0.0019 FS, or parts from
+it only at a decision whose sum was within 1 mV of zero in the reference,
+and if a stop test over the four corners and five inputs completes. The
+attempts below were scratch copies of the deck run eight at a time at
++0.5 FS and typical unless named; time points are counted from the written
+record, CPU times are of one thread on shared cores on the machine of that
+time, which took 1.34 ms a Newton iteration on the kept setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 40
+
+   * - Setting
+     - CPU time
+     - Time points
+     - Result
+   * - Reference, as signed off before
+     - 686 to 748 s
+     - 137,861
+     - means 0.50189, 0.50000, 0.50000, 0.50189 FS at typical, slow_cold,
+       slow_hot, fast_hot; no decision fault
+   * - 1. Grid confined to the events (``step_grid.inc``), tolerances of
+       the reference, 20 ns limit
+     - 610 to 627 s
+     - about 105,000
+     - means equal to the reference, no fault
+   * - 2. 1 plus ``reltol=1e-3``
+     - 334 s
+     - about 62,000
+     - means equal
+   * - 3. 2 plus a 100 ns limit
+     - 293 s (slow_cold, +0.8 FS)
+     -
+     - means equal
+   * - 4. 3 plus ``trtol=3``, kept
+     - 231 s alone, 275 to 291 s beside seven runs
+     - 39,000 to 41,000
+     - means equal at the four corners; 172,000 iterations
+   * - 5. 3 plus ``trtol=7``
+     - 237 to 244 s
+     -
+     - at typical the bits part at cycle 34, where the reference sum was
+       +0.75 mV (a close call), mean equal; slow_cold +0.8 FS off by 0.00189 FS
+   * - 6. 4 with a 4 ns grid pitch from 8 to 40 ns
+     - 285 to 293 s
+     - about 35,500
+     - means equal; no faster
+   * - 7. 5 with a 4 ns pitch
+     - 227 to 234 s
+     - about 29,000
+     - rejected: one DOUT transition between strobes at slow_cold, +0.8 FS,
+       cycle 23
+   * - 8. 4 with a 4 ns pitch and only -4, -1 and 0 ns before each edge
+     - 256 to 280 s
+     - about 34,000
+     - means equal at typical and slow_cold +-0.8 FS; no faster
+   * - 9. 4 with ``trtol=1``, kept (present machine, ``make cputime`` on a
+       clean clone of 73e310b beside about 20 other runs)
+     - 395 to 449 s
+     - 62,849 (51,963 accepted)
+     - bits equal to the reference at mismatch sample 8, where 4 parted;
+       211,767 iterations at typical against 172,091 with setting 4
+
+Looser tolerances on a grid of the same reach (attempts 5 and 7) bought
+little time and were the only ones to move a decision, so the truncation
+tolerance was held at 3 and the pitch at 2 ns, until the comparison of
+setting 4 with the reference below found one mismatch sample whose bits
+parted at a decision far from zero; setting 9 takes the truncation
+tolerance to 1. Of the 241 time points a
+half-cycle takes with setting 4 at typical (rising and falling edges
+averaged), 17 lie in the 10 ns before the edge, 68 in the first 12 ns after
+it, 111 from 12 to 40 ns (most at the delayed phases, 12 to 15 ns, and at the
+next phase, 20 to 30 ns) and 45 in the rest of the half-cycle, so the cost is
+now the events themselves.
+
+*Setting 4 against the reference.* The 23 whole-modulator runs of the clean-clone CI
+run of commit 0213e61, which carries setting 4, were compared decision by
+decision with the reference setting on the same netlists: the deck of the
+revision before with the strobe, P1 and the sum saved, run by ``signoff
+sim`` on this machine at the same corners, inputs and mismatch seeds. A
+scratch script read both post-script records (bits and means) and, where
+the bits part, the sum at the strobe of that decision in each record.
+Decisions are counted from 0, the latch preset, to 79.
+
+- Decision check: zero stray transitions, start faults and wrong bits in
+  all 23 runs of both settings and in the three ``agreement`` runs of CI.
+- Means: within 0.0019 FS of the reference at the four corners, in the
+  transfer and EN-toggle runs and at mismatch samples 1 to 11 except
+  sample 8. Samples 12 to 16 were not compared before the setting was
+  replaced.
+- Bits parted with equal means at slow_cold (decision 42 of 80, where the
+  reference sum read +0.32 mV), fast_hot (decision 54, -2.44 mV) and
+  mismatch samples 1 (decision 26, -6.68 mV), 5 (decision 38, -0.10 mV)
+  and 6 (decision 70, -0.38 mV); the other runs compared kept every bit.
+- Mismatch sample 8 misses the criterion as written. Its mean reads 0.5000
+  FS against 0.5038 FS in the reference, two steps apart, and the bits part
+  at decision 46, where the reference sum read -5.72 mV and the candidate's
+  -5.36 mV, not within 1 mV of zero. In that sample the threshold lies away
+  from zero: the reference decides 0 at -5.90 and -5.72 mV and 1 from
+  +1.30 mV up, the candidate 0 at -6.06 mV and 1 at -5.36 mV, so both
+  records place it between -5.72 and -5.36 mV, and the decision is close
+  to the threshold rather than to zero. The deck of CI for sample 8, rerun
+  with ``trtol=1`` and nothing else changed, read 0.503788 FS with every
+  bit equal to the reference's, at 205,974 Newton iterations against
+  166,749 with ``trtol=3`` (450 s of user time on the present machine),
+  which gave setting 9. Reruns of the reference deck of sample 8 with
+  ``reltol=5e-5`` and with a 5 ns limit, to see whether the reference's
+  decision 46 holds under tighter settings, were cut off with the machine
+  before they ended and were not repeated.
+- Across the mismatch samples the reference's own decisions switch at sums
+  several millivolts from zero (sample 1: 0 at -6.68 mV and 1 at -4.04 mV,
+  each after a 1), so a close call there is one near the sample's
+  threshold, which the criterion's 1 mV of zero does not allow for. The
+  sum is read at the strobe's rising edge; why the thresholds lie so far
+  from zero (the comparator's offset in these samples, charge injection,
+  kickback) was not examined. In sample 1 the candidate decides 1 at
+  -6.75 mV and 0 at -5.76 mV, each after a 1, which no single threshold
+  explains; its mean equals the reference's.
+
+*Acceptance of setting 9.* The 23 whole-modulator runs of the clean-clone
+CI run of commit 73e310b, which carries setting 9, were compared in the same
+way with the reference, rerun for the purpose on the present machine (the
+reference records made for setting 4 were lost with the earlier machine's
+shutdown).
+
+- Decision check: zero stray transitions, start faults and wrong bits in
+  all 23 runs of both settings, and in the three ``agreement`` runs of
+  CI (its rows read zero).
+- Bits equal to the reference's in 20 of the 23 runs: typical at -0.5, 0
+  and +0.5 FS and with EN toggled, slow_hot, fast_hot and mismatch samples 1 to 5, 7 to
+  11 and 13 to 16. Samples 1 and 5, which parted under setting 4, and
+  sample 8, which missed, keep every bit.
+- Bits parted with equal means at slow_cold (decision 42, where the
+  reference sum read +0.32 mV and the candidate's +0.14 mV) and mismatch
+  sample 6 (decision 70, -0.37 and +0.03 mV), both within 1 mV of zero.
+- Mismatch sample 12 parts at decision 78, two before the end, where the
+  reference decided 0 with its sum at +9.76 mV and the candidate 1 at
+  +10.24 mV; the means read 0.500000 and 0.501894 FS, one step apart and
+  so within the 0.0019 FS of the criterion. As in sample 8 under setting
+  4, the decision is close to that sample's threshold, about 10 mV from
+  zero, rather than to zero, and the criterion is met only through the
+  mean.
+
+*Stop test.* The command of ``make stoptest``, run with a scratch
+configuration that includes ``signoff/modulator.toml`` and sets ``patience
+= 3`` (the runs shared the cores with the CI run above), on the tree of
+c038109, whose whole-modulator deck is that of 73e310b: 300 recorded
+decisions a run, 305 CLK cycles, at the four corners and -0.8, -0.5, 0,
++0.5 and +0.8 FS. The fast_hot runs were made by a second command of the
+same form, for that corner alone, and the first command was stopped once
+its other 15 runs had ended. All 20 runs completed, 6,100 cycles, with no
+stop and zero stray transitions, start faults, wrong bits and undecided
+samples; with the 1,989 cycles of the 23 ``modulator_dc`` runs of the CI
+run of 73e310b, 8,089 cycles in all. A run took 213,605 to 235,499 time
+points and 722,917 to 788,538 Newton iterations; the five fast_hot runs
+took 7,590 s of user time together. The decision check reads all 300
+decisions of a run; the mean, as in the rows, only decisions 16 to 79 (FS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -0.8 FS
+     - -0.5 FS
+     - 0 FS
+     - +0.5 FS
+     - +0.8 FS
+   * - typical
+     - -0.79735
+     - -0.50000
+     - 0.00189
+     - 0.50189
+     - 0.80303
+   * - slow_cold
+     - -0.79545
+     - -0.50189
+     - 0.00000
+     - 0.50000
+     - 0.80303
+   * - slow_hot
+     - -0.79356
+     - -0.50189
+     - 0.00189
+     - 0.50000
+     - 0.80303
+   * - fast_hot
+     - -0.79545
+     - -0.50000
+     - 0.00000
+     - 0.50189
+     - 0.80114
+
+A stop test of setting 4 on the tree of 0213e61 ended 16 of its 20 runs
+with no stop and no decision fault before the machine was shut down; its
+other four runs and its records were lost.
+
+*Run time on this machine.* ``make cputime`` on a clean clone of 0213e61
+took 346, 378, 366 and 388 s of user time at typical, slow_cold, slow_hot and fast_hot
+(+0.5 FS), against the aim of 180 s. The typical run took 172,091 Newton
+iterations, as on the machine of the attempts above, in 346 s against 231
+s there, so this machine is about 1.5 times slower. The clean-clone CI run
+of 0213e61 took 14,669 s of CPU and 4,612 s of wall time on 8 cores shared
+with 9 to 14 other ngspice runs (SIGNOFF PASS for both configurations),
+against 24,355 s for the revision before on the earlier machine; the aims of
+8,000 s and 30 minutes and the limit of 12,000 s are missed and stand in
+``signoff/pending``. Its 23 ``modulator_dc`` runs took 3,932,340 Newton
+iterations. With setting 9, ``make cputime`` on a clean clone of 73e310b,
+beside about 20 other runs, took 395, 427, 449 and 438 s at the same four
+corners, with 211,767, 209,445, 201,240 and 206,271 iterations, and the
+clean-clone CI run of 73e310b 17,178 s of CPU and 5,818 s of wall time
+(SIGNOFF PASS for both configurations; README, Section 4). Setting 9 is
+the only one that has passed every acceptance test (the slower settings 1
+to 3 were compared with the reference at a few corners and inputs only),
+and it is kept; the aims and the limit of 12,000 s stay missed, in
+``signoff/pending``.
+
+2.16 Clock generator bench stops outside the grid
+-------------------------------------------------
+
+*Seen.* ``make crossings`` on the tree of 0213e61 stopped the ``clkgen``
+bench at slow_hot and 1.32 V with 'timestep too small' on ``clk``, 1.5 ns
+into the rise of EN, which lies 143 ns after a falling CLK edge and outside
+the grid. A sweep of the bench over the six corners of ``crossings.toml``
+at nine supplies from 1.08 to 1.32 V and at -20, 27 and 85 C (72 runs)
+stopped four times: that one, and three at ss MOS with bcs passives (1.2,
+1.23 and 1.29 V), 0.27 to 0.32 us into the supply's 1 us ramp, where the
+100 ns limit let one step cross 0.12 V of supply.
+
+*Tried.* Each added in turn to the 100 ns limit, points around the EN
+edges (1 of 30 runs at five supplies stopped), a clock that starts after
+the ramp (3 of the 72) and a corner every 10 ns through the ramp (11 of the
+72, slow_cold at 1.08 V among them, and one 2.5 ns into the fall of EN,
+inside its points' 1 ns pitch) moved the stops rather than removing them.
+On the decks of that last variant, the eleven that had stopped and the
+slow_hot 1.32 V one, a 10 ns limit with the tolerances of the
+whole-modulator deck at the time (``reltol=1e-3 trtol=3``), ``reltol=1e-4 trtol=1`` with a 10 ns limit, and a
+2 ns limit all completed, and ``reltol=1e-4 trtol=1`` with the 100 ns limit
+stopped twice.
+
+*Fix.* The bench keeps its stimulus of 0213e61, without the points and
+changes tried above, with ``reltol=1e-3 trtol=3`` and a 10 ns limit. All
+72 runs of the sweep completed, at 6,054 to 6,353 time points a run against
+about 3,900. The bench is short, so the limit costs a few seconds a run.
+When the whole-modulator deck went to ``trtol=1`` (Section 2.15, setting
+9), the same sweep with ``trtol=1`` and the 10 ns limit, run by ``signoff
+sim`` on the tree of c038109, stopped twice with 'timestep too small' on
+``clk``: at slow_cold and 1.29 V, 2.3 ns into the rise of EN, and at ss MOS
+with bcs passives and 1.23 V, 1.5 ns into its fall; the other 70
+completed. The bench therefore keeps ``trtol=3``. The whole-modulator deck ramps its supply
+over 5 us, starts its clock after the ramp, and its EN edges lie outside
+its grid too; no run of it has stopped there, with ``trtol=3`` or
+``trtol=1`` (the CI runs and the stop test of Section 2.15), which shows that
+this did not happen in those runs, not that it cannot.

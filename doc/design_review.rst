@@ -221,8 +221,8 @@ are listed below. Status figures name their runs.
        against the bench.
      - fixed at slow_hot: -96.2 dBFS thermal and -96.3 dBFS flicker on the extracted SVMA1; flicker budget within 0.9 dB of the bench, thermal budget 1.2 dB optimistic (a listed miss in ``tests/test_budget.py``); thermal -95.1 dBFS at fast_hot, not a row
 
-5. Review of the drawn first integrator, the model and the decimator (E1 to E8)
-===============================================================================
+5. Review of the drawn first integrator, the model and the decimator (E1 to E10)
+================================================================================
 
 The landing with the drawn first integrator, the model and the decimator was
 read block by block, its extraction was compared net by net, the noise and
@@ -278,14 +278,26 @@ below. Status figures name their runs.
        tolerances and step limits relaxed with the bitstream means unchanged.
      - ``make cputime`` at four corners and the CPU time of one clean-clone
        CI run.
-     - in work
+     - missed: ``make cputime`` on a clean clone of 73e310b read 395 to 449 s
+       a run against the aim of 180 s (346 to 388 s with ``trtol=3`` on
+       0213e61, 1,392 s with the 2 ns limit on the earlier machine); the
+       clean-clone CI run of 73e310b took 17,178 s of CPU and 97 minutes on
+       8 shared cores, against the limit of 12,000 s, which stands in
+       ``signoff/pending`` (README, Section 4; design notes, Section 2.15)
    * - E5
      - The clock generator's bench stops with 'timestep too small' at ss MOS
        with bcs passives.
      - margin
-     - The bench gets the step control of the whole-modulator deck.
-     - The crossing rerun.
-     - in work
+     - The bench gets ``reltol=1e-3 trtol=3`` with a 10 ns limit, after
+       the 100 ns limit stopped it in 4 of 72 runs outside the grid; it
+       keeps ``trtol=3`` where the whole-modulator deck went to ``trtol=1``,
+       which stopped 2 of the 72 in EN's edges (design notes, Section
+       2.16).
+     - The crossing rerun, and a sweep of the bench over six corners, nine
+       supplies and three temperatures (72 runs).
+     - fixed: every crossing of ``make crossings`` on a clean clone of
+       0bda349 completed (doc/crossings.rst), and so did all 72 runs of the
+       sweep
    * - E6
      - The flow's constraint gave ``din`` 781 ns as both its least and its
        largest input delay, as if the bitstream changed soon after the rising
@@ -337,3 +349,45 @@ below. Status figures name their runs.
        benches; the ``decimator`` bench on a copy with the fault's patch.
      - fixed; the reset's time constant read about 1.6 us at slow_cold and
        0.45 us at slow_hot, and the fault's bench printed 56 failed checks
+   * - E9
+     - A wrong decision passes every row. With looser simulator settings and
+       no grid, the decided StrongARM flipped between strobes, DOUT followed,
+       and the DC rows still passed, since the loop corrects a wrong bit as
+       it corrects quantization error.
+     - row
+     - Every whole-modulator run saves the strobe, P1 and the sum, and its
+       post script fails it, naming the cycle, for a DOUT change outside
+       10 ns after a strobe, a first P1 at another CLK edge than the first
+       after EN, or a bit against the sign of a sum beyond 15 mV (design
+       notes, Section 2.15).
+     - ``tests/test_decisions.py`` on the records of tests/cases (clean, a
+       stray transition, a late start, a wrong sign, a truncated file) and
+       the agreement tests; the rows ``dc_stray_transitions``,
+       ``dc_start_faults``, ``dc_wrong_bits`` and the ``agreement_`` rows
+       at zero in every whole-modulator run of CI.
+     - fixed: the decision check read zero in every whole-modulator and
+       agreement run of the clean-clone CI runs of 0213e61 and 73e310b, in
+       the 23 reference runs compared with each and in the 20 runs of the
+       stop test; ``tests/test_decisions.py`` passed in both CI runs
+   * - E10
+     - The run time had not moved with the new clock generator, the grid
+       could not simply go (slow_cold stopped at +-0.8 FS without it), and
+       ``clkgen.spice`` cited a design note that did not exist.
+     - blocks
+     - A time-point grid confined to 8 ns before and 40 ns after each CLK
+       edge, ``reltol=1e-3`` and ``trtol=1`` on it, and a 100 ns limit,
+       chosen from nine recorded attempts; the note written (design notes,
+       Section 2.15).
+     - The means and decisions of the 23 whole-modulator runs of CI against
+       the reference setting, a stop test (``make stoptest``) over the four
+       corners and five inputs, ``make cputime`` at four corners and the
+       clean-clone CI time.
+     - fixed for the decisions, missed for the run time: with ``trtol=3``
+       one mismatch sample parted from the reference at a decision 5.7 mV
+       from zero, so the deck went to ``trtol=1`` (setting 9), whose 23 CI
+       runs of 73e310b meet the criterion against a reference rerun (20 with
+       every bit equal, two parted within 1 mV of zero, one within one step
+       of the mean) and whose stop test of 20 runs and 6,100 cycles
+       completed with no stop and no fault; the CPU aims and the limit of
+       12,000 s are missed (E4). The note is written (design notes,
+       Section 2.15).

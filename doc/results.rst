@@ -3,7 +3,7 @@
 .. Result tables of one sign-off run, written by doc/results.py
 .. ------------------------------------------------------------------------------
 
-The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit 6142dfc, 2026-12-23 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
+The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit 73e310b, 2026-12-25 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
 
 Modulator configuration
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -33,9 +33,9 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - Feedforward sum: weight of y1 over weight of u (c1/c0 = 5, sign included)
      - >= 4.5, <= 5.5
-     - 4.968
+     - 4.967
      - 4.926
-     - 4.965
+     - 4.966
      - 4.962
      - 
      - schematic
@@ -44,7 +44,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - >= 9, <= 11
      - 9.912
      - 9.908
-     - 9.92
+     - 9.921
      - 9.902
      - 
      - schematic
@@ -67,39 +67,174 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
+   * - Transistors: DOUT changes outside 10 ns after a strobe, +0.5 FS, every corner
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: DOUT changes outside 10 ns after a strobe, +0.5 FS, every mismatch sample
+     - <= 0
+     - 
+     - 
+     - 
+     - 
+     - 0 to 0 (16)
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: DOUT changes outside 10 ns after a strobe, -0.5, 0 and +0.5 FS
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: DOUT changes outside 10 ns after a strobe, EN toggled mid-run
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors of the agreement bench: DOUT changes outside 10 ns after a strobe, three inputs
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: first P1 after EN not at the first CLK edge after it, +0.5 FS, every corner
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: first P1 after EN not at the first CLK edge after it, +0.5 FS, every mismatch sample
+     - <= 0
+     - 
+     - 
+     - 
+     - 
+     - 0 to 0 (16)
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: first P1 after EN not at the first CLK edge after it, -0.5, 0 and +0.5 FS
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: first P1 after EN not at the first CLK edge after it, EN toggled mid-run
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors of the agreement bench: first P1 after EN not at the first CLK edge after it, three inputs
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: bits against the sign of a sum beyond 15 mV, +0.5 FS, every corner
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: bits against the sign of a sum beyond 15 mV, +0.5 FS, every mismatch sample
+     - <= 0
+     - 
+     - 
+     - 
+     - 
+     - 0 to 0 (16)
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: bits against the sign of a sum beyond 15 mV, -0.5, 0 and +0.5 FS
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors: bits against the sign of a sum beyond 15 mV, EN toggled mid-run
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - Transistors of the agreement bench: bits against the sign of a sum beyond 15 mV, three inputs
+     - <= 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
    * - Clock generator: P1 falling to P2 rising at VDD/2
      - >= 10 ns
-     - 47.83
-     - 70.02
-     - 90.52
-     - 38.44
+     - 22.74
+     - 26.61
+     - 33.91
+     - 21.64
      - 
      - schematic
      - met on the schematic
    * - Clock generator: P2 falling to P1 rising at VDD/2
      - >= 10 ns
-     - 47.83
-     - 70.02
-     - 90.52
-     - 38.43
+     - 22.69
+     - 26.59
+     - 33.96
+     - 21.61
      - 
      - schematic
      - met on the schematic
    * - Clock generator: P1D falling (SVMA2 off) to P2 rising
      - >= 5 ns
-     - 21.43
-     - 30.34
-     - 40.53
-     - 17.84
+     - 11.33
+     - 13.23
+     - 16.81
+     - 10.75
      - 
      - schematic
      - met on the schematic
    * - Clock generator: P2D falling (SVMA1 off) to P1 rising
      - >= 5 ns
-     - 21.43
-     - 30.34
-     - 40.53
-     - 17.83
+     - 11.3
+     - 13.2
+     - 16.87
+     - 10.73
      - 
      - schematic
      - met on the schematic
@@ -114,10 +249,10 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - Clock generator: highest of P1, P2, P1D, P2D and STRB once EN is low
      - <= 0.12 V
-     - 2.384e-07
-     - 6.206e-07
-     - 8.373e-07
-     - 6.986e-06
+     - 2.688e-07
+     - 7.393e-07
+     - 7.384e-07
+     - 7.192e-06
      - 
      - schematic
      - met on the schematic
@@ -168,28 +303,28 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone, 1 kHz band, worst corner
      - >= 76 dB
-     - 81.74
-     - 82.24
-     - 82
-     - 81.28
+     - 80.98
+     - 81.68
+     - 81.05
+     - 80.74
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SFDR, -6 dBFS tone, worst corner
      - >= 80 dB
-     - 92.95
-     - 92.53
-     - 91.69
-     - 92.16
+     - 91.13
+     - 89.46
+     - 91.89
+     - 91.07
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone (stretch goal)
      - >= 82 dB (stretch)
-     - 81.74
-     - 82.24
-     - 82
-     - 81.28
+     - 80.98
+     - 81.68
+     - 81.05
+     - 80.74
      - 
      - extracted int1_sc and svma1, other cells schematic
      - missed on the schematic (stretch)
@@ -242,7 +377,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= 0.02 FS
      - 0.001894
      - 0
-     - 0.001894
+     - 0
      - 0.001894
      - 
      - extracted int1_sc and svma1, other cells schematic
@@ -253,7 +388,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 
      - 
      - 
-     - 0 to 0.001894 (16)
+     - 0 to 0.003788 (16)
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Transistors, untrimmed: bitstream mean error at -0.5, 0 and +0.5 FS
@@ -267,7 +402,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - Supply current at 1.2 V and 27 C, decimator excluded
      - <= 25 uA
-     - 15.48
+     - 15.54
      - 
      - 
      - 
@@ -289,7 +424,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 
      - 
      - 
-     - -10.38 to 10.05 (mean +- 3sigma of 16 samples)
+     - -8.896 to 8.65 (mean +- 3sigma of 16 samples)
      - schematic
      - measured on the schematic (stretch)
    * - Decimator: self-checking bench around the model, failed checks
@@ -321,7 +456,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met
    * - Decimator after the stock flow: worst setup slack, slow and fast corners
      - >= 0 ns
-     - 3122
+     - 1850
      - 
      - 
      - 
@@ -330,7 +465,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met
    * - Decimator after the stock flow: worst hold slack, slow and fast corners
      - >= 0 ns
-     - 0.1233
+     - 0.125
      - 
      - 
      - 

@@ -78,8 +78,9 @@ budget (`model/budget.py`, run with `make budget`).
 The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
 each corner and over the mismatch samples, written by `doc/results.py` from
 one sign-off run and naming that run. In the clean-clone run of `.ci/run` on
-commit 6142dfc both configurations ended SIGNOFF PASS, with an empty pending
-list and the four planted faults caught. Its main figures are listed below. The first integrator (`svma1` and
+commit 73e310b both configurations ended SIGNOFF PASS, with the four
+planted faults caught and one row in the pending list, the CI run's own CPU
+time (below). Its main figures are listed below. The first integrator (`svma1` and
 `int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
 extraction as one cell, `int1`, in `signoff/int1.toml`; the whole-modulator
 benches simulate its extraction with the fingers of each device merged, and
@@ -87,20 +88,20 @@ every other block from its schematic with estimated wire loads.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Model SNDR, -6 dBFS | at least 76 dB | 81.28 dB | fast_hot | model, characterised on the extracted first integrator |
-| Model SFDR, -6 dBFS | at least 80 dB | 91.69 dB | slow_hot | the same |
-| Model SNDR, stretch | at least 82 dB | 81.28 dB (missed at typical and fast_hot, 81.74 and 81.28 dB) | fast_hot | the same |
+| Model SNDR, -6 dBFS | at least 76 dB | 80.74 dB | fast_hot | model, characterised on the extracted first integrator |
+| Model SFDR, -6 dBFS | at least 80 dB | 89.46 dB | slow_cold | the same |
+| Model SNDR, stretch | at least 82 dB | 80.74 dB (missed at every corner: 80.98, 81.68, 81.05 and 80.74 dB at typical, slow_cold, slow_hot and fast_hot) | fast_hot | the same |
 | Model against transistors, DC mean | at most 0.01 FS | 0.0019 FS | typical | extracted svma1 and int1_sc |
 | SVMA1 open-loop DC gain over +-0.3 V | at least 46 dB | 55.46 dB | slow_hot | extracted svma1 |
 | First integrator settling (leaves) | at most 0.05 % | 0.0133 % | slow_cold | extracted svma1 and int1_sc |
 | First integrator settling (drawn int1) | at most 0.05 % | 0.0118 % | slow_cold | extracted int1 |
 | SVMA1 and SVMA2 loop phase margin | at least 45 deg | 56.41 deg | slow_cold | extracted svma1 |
-| Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0019 FS | typical | extracted svma1 and int1_sc |
+| Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0038 FS | typical, mismatch samples 3 and 8 | extracted svma1 and int1_sc |
 | Bitstream mean error, -0.5, 0, +0.5 FS | at most 0.02 FS | 0.0019 FS | typical | the same |
-| Supply current, 0 FS | at most 25 uA | 15.48 uA | typical | the same |
+| Supply current, 0 FS | at most 25 uA | 15.54 uA | typical | the same |
 | SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -96.11 and -96.35 dBFS | slow_hot | extracted svma1 |
 | Decimator droop at 1 kHz | at most 0.7 dB | 0.6726 dB | RTL | RTL |
-| Decimator setup and hold slack, 5 % derate | at least 0 ns | 3,122 and 0.123 ns | slow, fast | routed |
+| Decimator setup and hold slack, 5 % derate | at least 0 ns | 1,850 and 0.125 ns | slow, fast | routed |
 
 The other parts are listed below with where they live.
 
@@ -114,32 +115,58 @@ The other parts are listed below with where they live.
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
 (`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
-(`make crossings` on the tree of df9993c). Two cases there are listed and not
-mended: the first integrator misses the settling limit at slow_hot and
-1.32 V (0.072 %), and the clock generator's bench stopped with 'timestep too
-small' at ss MOS with bcs passives.
+(`make crossings` on a clean clone of 0bda349). One case there is listed
+and not mended: the first integrator misses the settling limit at slow_hot
+and 1.32 V (0.072 %).
 
-The single-thread CPU time of one whole-modulator run is given below.
+The single-thread CPU time of one whole-modulator run is given below, for
+each step control that the deck has had.
 
-| Run | Netlist | CPU time (one thread) |
+| Run | Step control | CPU time (one thread) |
 |---|---|---|
-| `modulator_dc`, +0.5 FS, typical, 2 ns step limit (`make cputime`, tree of commit e835ce6) | extracted leaves, fingers merged | 1,392 s |
-| `modulator_dc`, +0.5 FS, typical, time-point grid (scratch copy of the deck, this revision's grid) | extracted leaves, fingers merged | 820 s |
-| `modulator_dc`, +0.5 FS, slow_cold, the same | extracted leaves, fingers merged | 864 s |
-| `modulator_dc` at fast_hot, slow_hot (+0.5 FS) and typical (-0.5 FS), `signoff sim` | extracted leaves, fingers merged | 880, 846, 851 s |
+| `modulator_dc`, +0.5 FS, typical (`make cputime`, tree of commit e835ce6) | 2 ns step limit | 1,392 s |
+| `modulator_dc`, +0.5 FS, typical and slow_cold (scratch copy of the deck, tree of df9993c) | 2 ns grid for 120 ns after each CLK edge, 10 ns limit, `reltol=1e-4 trtol=1` | 820 and 864 s |
+| `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, clean clone of commit 0213e61) | grid confined to the clock events, 100 ns limit, `reltol=1e-3 trtol=3` | 346, 378, 366 and 388 s |
+| `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, clean clone of commit 73e310b, beside about 20 other runs) | grid confined to the clock events, 100 ns limit, `reltol=1e-3 trtol=1` | 395, 427, 449 and 438 s |
 
-| whole clean-clone run of `.ci/run`, commit 6142dfc, 8 cores | as signed off | 27,838 s (27,765 s user, 73 s system), 4,433 s wall |
-| whole clean-clone run of `.ci/run`, commit df9993c, 8 cores (SIGNOFF PASS, both configurations) | as signed off | 25,601 s (25,531 s user, 70 s system), 4,185 s wall |
+The CPU time of the whole clean-clone run of `.ci/run` is given below.
+
+| Commit | Verdict | CPU time | Wall time, 8 cores |
+|---|---|---|---|
+| 6142dfc | SIGNOFF PASS, both configurations | 27,838 s (27,765 s user, 73 s system) | 4,433 s |
+| df9993c | SIGNOFF PASS, both configurations | 25,601 s (25,531 s user, 70 s system) | 4,185 s |
+| 4344379 | not recorded here | 24,355 s | about 86 minutes |
+| 0213e61 | SIGNOFF PASS, both configurations | 14,669 s (14,603 s user, 66 s system) | 4,612 s |
+| 73e310b | SIGNOFF PASS, both configurations | 17,178 s (17,110 s user, 68 s system) | 5,818 s |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
-cores. The aim of 180 s for one run is missed, and so are the aims of 30
-minutes and 8,000 s of CPU for the whole CI run. In that run the 23
-whole-modulator runs of `modulator_dc` and the three of `agreement` took 870
-to 1,290 s of wall time each (26,600 s in all, from the times of their run
-files), most of the run's CPU time, and the last 20 minutes of its wall time
-were one run alone, the 114-cycle run with EN toggled. The cause, a Newton runaway in the kit's
-PSP model at clock events, is in the design notes, Section 2.7, and the grid
-that lets the steps grow between clock events in Section 2.13.
+cores: in the run of 0213e61, 9 to 14 other ngspice runs; in the run of
+73e310b, 8 to 14 other ngspice runs, for its last 24 minutes at the lowest
+priority of their scheduling groups. An earlier clean-clone run of
+73e310b beside about 11 other runs at the same priority failed the first
+integrator's configuration when `int1_settle` passed its 30-minute time-out,
+and was stopped. The runs up to 4344379 were made on the machine of that
+time, the later ones on the present one, where the typical run of 0213e61
+above took 346 s of user time for 172,091 Newton iterations against 231 s
+for the same iterations on the earlier machine (design notes, Section 2.15),
+about 1.5 times as long.
+
+The step control of 73e310b (`trtol=1`) replaced that of 0213e61
+(`trtol=3`) after one mismatch sample parted from the tight reference at a
+decision far from zero (design notes, Section 2.15); it took the typical run
+from 172,091 to 211,767 Newton iterations and the CI run from 14,669 to
+17,178 s. In the run of 0213e61 the 23 runs of `modulator_dc` took 3,932,340 Newton
+iterations in all, about 7,900 s at the rate of the typical run above and
+more under that run's load; the three whole-modulator runs of `agreement`,
+the block benches, the model's characterisation at four corners, the
+planted faults, the decimator's flow and the first integrator's own
+configuration took the rest. The aim of 180 s for one run is missed, and so are
+the aims of 8,000 s of CPU and 30 minutes for the whole CI run and its
+limit of 12,000 s, which stands in `signoff/pending` with this figure. The
+cause of the run time, a Newton runaway in the kit's PSP model at clock
+events, is in the design notes, Section 2.7, and the step control that
+confines the grid to those events, with its nine recorded attempts, in
+Section 2.15.
 
 ## 5. Use
 
@@ -149,9 +176,11 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first runs the whole
-modulator on transistors at typical and +0.5 FS and prints its bitstream mean.
-The second runs the Python tests and `signoff run` on each configuration in
-`signoff/`, and prints the pending list.
+modulator on transistors at typical and +0.5 FS, says before the run what it
+simulates and about how long it takes, and ends with the bitstream mean, its
+error and the supply current, one line each. The second runs the Python tests
+and `signoff run` on each configuration in `signoff/`, and prints the pending
+list.
 
 ```
 make run
@@ -160,8 +189,11 @@ make test
 
 `make test` draws the first integrator (`make layout`) before the sign-off
 runs, which need its GDS and extraction under build/. `make crossings` runs
-the short benches at the crossings of the operating ranges, and `make sweep`
-the model's SNDR against tone level, both outside CI.
+the short benches at the crossings of the operating ranges, `make sweep`
+the model's SNDR against tone level, `make cputime` one whole-modulator run
+at each corner on one thread, and `make stoptest` the whole modulator for 300
+cycles at each corner and five inputs with the decision check of every run
+(`STOP_JOBS` runs at a time, 8 unless set), all outside CI.
 
 `.ci/run` installs make where it is missing and runs `make test`, whose set-up
 installs the other system packages. The Python
