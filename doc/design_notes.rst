@@ -583,7 +583,9 @@ iterations. With setting 9, ``make cputime`` on a clean clone of 73e310b,
 beside about 20 other runs, took 395, 427, 449 and 438 s at the same four
 corners, with 211,767, 209,445, 201,240 and 206,271 iterations, and the
 clean-clone CI run of 73e310b 17,178 s of CPU and 5,818 s of wall time
-(SIGNOFF PASS for both configurations; README, Section 4). Setting 9 is
+(SIGNOFF PASS for both configurations; README, Section 4), and that of
+f310196, which changed only records, 15,947 s and 2,724 s with the machine
+otherwise idle. Setting 9 is
 the only one that has passed every acceptance test (the slower settings 1
 to 3 were compared with the reference at a few corners and inputs only),
 and it is kept; the aims and the limit of 12,000 s stay missed, in

@@ -281,8 +281,10 @@ below. Status figures name their runs.
      - missed: ``make cputime`` on a clean clone of 73e310b read 395 to 449 s
        a run against the aim of 180 s (346 to 388 s with ``trtol=3`` on
        0213e61, 1,392 s with the 2 ns limit on the earlier machine); the
-       clean-clone CI run of 73e310b took 17,178 s of CPU and 97 minutes on
-       8 shared cores, against the limit of 12,000 s, which stands in
+       clean-clone CI run of f310196, whose deck is that of 73e310b, took
+       15,947 s of CPU and 45 minutes on 8 otherwise idle cores (17,178 s
+       and 97 minutes for 73e310b on shared cores), against the limit of
+       12,000 s, which stands in
        ``signoff/pending`` (README, Section 4; design notes, Section 2.15)
    * - E5
      - The clock generator's bench stops with 'timestep too small' at ss MOS

@@ -138,11 +138,13 @@ The CPU time of the whole clean-clone run of `.ci/run` is given below.
 | 4344379 | not recorded here | 24,355 s | about 86 minutes |
 | 0213e61 | SIGNOFF PASS, both configurations | 14,669 s (14,603 s user, 66 s system) | 4,612 s |
 | 73e310b | SIGNOFF PASS, both configurations | 17,178 s (17,110 s user, 68 s system) | 5,818 s |
+| f310196 (records only since 73e310b) | SIGNOFF PASS, both configurations | 15,947 s (15,885 s user, 63 s system) | 2,724 s |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
 cores: in the run of 0213e61, 9 to 14 other ngspice runs; in the run of
 73e310b, 8 to 14 other ngspice runs, for its last 24 minutes at the lowest
-priority of their scheduling groups. An earlier clean-clone run of
+priority of their scheduling groups; the run of f310196 had the machine to
+itself. An earlier clean-clone run of
 73e310b beside about 11 other runs at the same priority failed the first
 integrator's configuration when `int1_settle` passed its 30-minute time-out,
 and was stopped. The runs up to 4344379 were made on the machine of that
@@ -162,7 +164,8 @@ the block benches, the model's characterisation at four corners, the
 planted faults, the decimator's flow and the first integrator's own
 configuration took the rest. The aim of 180 s for one run is missed, and so are
 the aims of 8,000 s of CPU and 30 minutes for the whole CI run and its
-limit of 12,000 s, which stands in `signoff/pending` with this figure. The
+limit of 12,000 s, which stands in `signoff/pending` with the figure of
+f310196. The
 cause of the run time, a Newton runaway in the kit's PSP model at clock
 events, is in the design notes, Section 2.7, and the step control that
 confines the grid to those events, with its nine recorded attempts, in
