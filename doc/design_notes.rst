@@ -379,7 +379,7 @@ and if a stop test over the four corners and five inputs completes. The
 attempts below were scratch copies of the deck run eight at a time at
 +0.5 FS and typical unless named; time points are counted from the written
 record, CPU times are of one thread on shared cores on the machine of that
-time, which took 1.34 ms a Newton iteration on the kept setting.
+time, which took 1.34 ms a Newton iteration on setting 4.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ time, which took 1.34 ms a Newton iteration on the kept setting.
      - 293 s (slow_cold, +0.8 FS)
      -
      - means equal
-   * - 4. 3 plus ``trtol=3``, kept
+   * - 4. 3 plus ``trtol=3``, kept until setting 9 (below)
      - 231 s alone, 275 to 291 s beside seven runs
      - 39,000 to 41,000
      - means equal at the four corners; 172,000 iterations
@@ -495,8 +495,8 @@ Decisions are counted from 0, the latch preset, to 79.
 *Acceptance of setting 9.* The 23 whole-modulator runs of the clean-clone
 CI run of commit 73e310b, which carries setting 9, were compared in the same
 way with the reference, rerun for the purpose on the present machine (the
-reference records made for setting 4 were lost with the earlier machine's
-shutdown).
+reference records made for setting 4 were lost when the machine was shut
+down).
 
 - Decision check: zero stray transitions, start faults and wrong bits in
   all 23 runs of both settings, and in the three ``agreement`` runs of
