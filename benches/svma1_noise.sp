@@ -63,6 +63,9 @@ xrcm   qcm    xa.xcm.cm  rquiet  w=0.5u    l=6760u
 * ---------------------------------------------------------------- initial guess
 .nodeset v(outpa)=0.5 v(outna)=0.5 v(vgpa)=0.5 v(vgna)=0.5
 .nodeset v(xa.xcm.cm)=0.65 v(xa.tail)=0.3 v(xa.tp)=0.95 v(xa.tn)=0.15
+* The mirror gates too: with the wider mirrors the first operating point of SVMA2
+* at slow_cold otherwise settles with both outputs near a rail.
+.nodeset v(xa.gpp)=0.55 v(xa.gpn)=0.55 v(xa.gnp)=0.4 v(xa.gnn)=0.4
 
 * ---------------------------------------------------------------- analyses
 * KLU breaks .noise, so the sparse solver is chosen. The spectra of every noise

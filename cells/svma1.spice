@@ -23,43 +23,59 @@ xmbs   tpg    VBN    nbs    VSS    sg13_lv_nmos  w=1.5u   l=2u     ng=3   $ 1 uA
 xmbw   nbs    ON     VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ node at VSS
 xmpu   tpg    ON     VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1   $ cuts the tail off, node at VDD
 
+* Trickle current into the PMOS pair's source while the tail is off, so that tp
+* stays near its on-state level instead of leaking towards VSS in a long reset.
+xmtk   tp     ON     VDD    VDD    sg13_lv_pmos  w=0.3u   l=30u    ng=1
+
 * ---------------------------------------------------------------- common-mode feedback
 xcm    VDD    VSS    OUTP   OUTN   tail   ON     ONB    VBN    cmfb
 
 * ---------------------------------------------------------------- PMOS mirror
-* Unit 4u/3u, at the W/L of the bias block's cascode unit, and four times its
-* former area for flicker noise. A = 2 (MU), B = 1 (MZ), C = 1 (MD), so kz = 1.
-* Output composite MG on ML, 2 units each, so kb = 1. Cascode MC = MG/2.
-xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1   $ cross-coupled, linear
-xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1   $ own gate, linear
-xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
+* Unit 4u/3u, at the W/L of the bias block's cascode unit. A = 4 (MU), B = 2 (MZ),
+* C = 2 (MD), so kz = 1, and MG on ML with 4 units each, so kb = 1. The units are
+* twice their former count so that the output composite stays in moderate
+* inversion at the class-AB peak of 1.5 times the tail. A larger kz lowered the
+* phase margin and left a slow settling tail (design notes, Section 1.9).
+* The cascode is as wide as MG, not MG/2, so that its gate-source voltage rises
+* little at the peak and leaves the composite in saturation.
+xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2   $ cross-coupled, linear
+xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2   $ own gate, linear
+xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
 
-xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
-xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
-xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
-xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=4u     l=3u     ng=1
+xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=8u     l=3u     ng=2
+xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
+xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=16u    l=3u     ng=4
 
 * ---------------------------------------------------------------- NMOS mirror
-* Unit 1.4u/4.2u, at the W/L of the bias block's cascode unit. Twice the area
-* halves its flicker noise, and more would push its pole below 65 deg of margin.
-xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
-xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
-xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+* Unit 1.4u/4.2u, at the W/L of the bias block's cascode unit, with the same
+* counts as the PMOS mirror.
+xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
 
-xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
-xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
-xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
-xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=1.4u   l=4.2u   ng=1
+xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=2.8u   l=4.2u   ng=2
+xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
+
+* ---------------------------------------------------------------- load
+* The mirrors' larger gain at rest widens the noise bandwidth and brings their
+* pole closer to the loop's crossover, so the differential load is raised by
+* 3.75 pF a side. Two capacitors across the outputs, with their plates swapped,
+* load the common mode with neither plate's parasitic.
+xclp   OUTP   OUTN   cap_cmim      w=25u     l=25u    mm_ok=1         $ 0.94 pF
+xcln   OUTN   OUTP   cap_cmim      w=25u     l=25u    mm_ok=1
 
 * ---------------------------------------------------------------- output reset
 * Transmission gates, since VCM is mid-rail. They hold the outputs at VCM while off.

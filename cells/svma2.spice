@@ -29,37 +29,37 @@ xmpu   tpg    ON     VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1   $ cuts
 xcm    VDD    VSS    OUTP   OUTN   tail   ON     ONB    VBN    cmfb
 
 * ---------------------------------------------------------------- PMOS mirror
-* Unit 0.67u/1.5u. A = 2 (MU), B = 1 (MZ), C = 1 (MD), so kz = 1.
-* Output composite MG on ML, 2 units each, so kb = 1. Cascode MC = MG/2.
-xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1   $ cross-coupled, linear
-xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1   $ own gate, linear
-xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1
+* Unit 0.667u/1.5u, with SVMA1's counts: A = 4 (MU), B = 2 (MZ), C = 2 (MD),
+* so kz = 1, MG on ML with 4 units each, so kb = 1, and a cascode as wide as MG.
+xmup   gpp    gpp    cpp    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmzp   cpp    gpn    VDD    VDD    sg13_lv_pmos  w=1.333u l=1.5u   ng=2   $ cross-coupled, linear
+xmdp   cpp    gpp    VDD    VDD    sg13_lv_pmos  w=1.333u l=1.5u   ng=2   $ own gate, linear
+xmlp   xpp    gpp    VDD    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmgp   ypp    gpp    xpp    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmcp   OUTP   VCASP  ypp    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
 
-xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1
-xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1
-xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=1.33u  l=1.5u   ng=2
-xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=0.667u l=1.5u   ng=1
+xmun   gpn    gpn    cpn    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmzn   cpn    gpp    VDD    VDD    sg13_lv_pmos  w=1.333u l=1.5u   ng=2
+xmdn   cpn    gpn    VDD    VDD    sg13_lv_pmos  w=1.333u l=1.5u   ng=2
+xmln   xpn    gpn    VDD    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmgn   ypn    gpn    xpn    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
+xmcn   OUTN   VCASP  ypn    VDD    sg13_lv_pmos  w=2.667u l=1.5u   ng=4
 
 * ---------------------------------------------------------------- NMOS mirror
-* Unit 0.33u/3u.
-xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
-xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
-xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
+* Unit 0.333u/3u, with the same counts.
+xmu2p  gnp    gnp    cnp    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmz2p  cnp    gnn    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
+xmd2p  cnp    gnp    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
+xml2p  xnp    gnp    VSS    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmg2p  ynp    gnp    xnp    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmc2p  OUTP   VCASN  ynp    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
 
-xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
-xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
-xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
-xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=0.333u l=3u     ng=1
+xmu2n  gnn    gnn    cnn    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmz2n  cnn    gnp    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
+xmd2n  cnn    gnn    VSS    VSS    sg13_lv_nmos  w=0.667u l=3u     ng=2
+xml2n  xnn    gnn    VSS    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmg2n  ynn    gnn    xnn    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
+xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=1.333u l=3u     ng=4
 
 * ---------------------------------------------------------------- output reset
 * Transmission gates, since VCM is mid-rail. They hold the outputs at VCM while off.

@@ -110,6 +110,85 @@ step ended at -0.146 V instead of -0.24 V). The reset of each frame now
 overlaps P1, which leaves about 1 % at slow_hot. Both copies of the bench
 carry the same residue, so the error figure is not affected.
 
+1.9 Class-AB section without boost
+-----------------------------------
+
+With the outputs held at VCM and vid swept to +-0.3 V (``svma1_peak`` on the
+extracted SVMA1 of 015ffb2), the output current peaked at 0.57 to 0.63 times
+the tail that feeds its mirror over the four corners, against 1.5 from
+eq. 3.48 of 'Low-power high-resolution CMOS switched-capacitor delta-sigma
+ADCs' (Section 3.3) for kz = kb = 1. SVMA2 read 0.65 to 0.71. The output
+composite (ML on MG) had about 0.11 V across it at rest and fell into triode
+under the fixed cascode gate as its current rose, and at the peak current
+its narrow units ran in strong inversion, where their saturation voltage
+grows with the current.
+
+Three changes restore the boost in both amplifiers. The cascode-gate stacks
+of the bias block hold eight mirror units in series instead of five, so that
+the composite sits about 0.2 V from its rail at rest. Every mirror device
+has twice its unit count, which keeps the composite in moderate inversion at
+the peak. The cascodes are as wide as MG rather than MG/2, so that their own
+gate-source voltage rises little at the peak. SVMA1 now reads 1.43 to 1.49
+and SVMA2 1.47 to 1.48 (Section 4), which is eq. 3.48 for their kz and kb.
+
+The wider mirrors raise the amplifier's differential gain at rest, which
+widened the noise bandwidth and lowered the margin: on the schematics, with
+copies of the benches that were not kept, the thermal entry went from
+-96.1 to -95.4 dBFS and the phase margin at fast_hot from 61.8 to 56.2 deg
+with stacks of seven units alone. SVMA1 therefore gets 1.9 pF across its outputs, as
+much differential load as 3.75 pF a side, which brought the thermal entry to
+-97.6 dBFS and the margin to 54.5 to 59.1 deg on the schematic. A first cut
+with 3.75 pF from each output to VSS gave the same figures, but the
+whole-modulator run at slow_cold stopped with 'timestep too small' 1.99 us
+into the supply ramp on the extracted netlist (it ran on the schematic and
+with the capacitors left out of the extraction); with the capacitors across
+the outputs it runs. SVMA2 keeps its load, since its margin stays above 71 deg.
+
+A larger kz was swept on the schematic with the same copies of the benches
+(kz = 2, 3 and 4, units of one, one and a half, two and three times today's
+width, stacks of five to nine units, loads of 0 to 13.5 pF a side). With
+SVMA1's long mirror units the peak rose to 1.9 to 2.4 times the tail only
+where the units were wide, and there the positive feedback of MZ left a slow
+settling component: ``int1_settle`` read 0.032 % at slow_hot with kz = 3
+and units of twice the width, against 0.002 % at kz = 1, and 0.086 % at
+slow_cold once a 9.6 pF load held the margin at 52 deg. With narrow units
+the peak stayed at 0.9 to 1.2 times the tail and the margin fell to 44 deg.
+Shorter units took the flicker entry above -96 dBFS. kz therefore stays at 1,
+and the aim of three times the tail is missed (``signoff/pending``).
+
+Lowering the tails to spend the boost on power was tried on the schematic
+with the repaired mirrors and load: at 0.75 and 0.6 of today's tails ``int1_settle``
+read 0.099 % and 0.18 % at slow_cold, against 0.021 % at today's tails.
+The slower loop missed on small steps from reset (0.049 % and 0.11 % on
++0.3 V) as well as on the full step from a held y1.
+The tails stay as they were. The supply current is in datasheet Section 6.
+
+1.10 PMOS pair's source floating while SVMA1 is off
+---------------------------------------------------
+
+While SVMA1 is off its PMOS tail is cut, and ``tp`` (source and well of the
+PMOS pair) leaked towards VSS: 0.012 V after a long reset at slow_hot and
+1.32 V. The first P2 then spent part of its current recharging about 5 pF
+of gate capacitance, and ``int1_settle`` read 0.0723 % at that crossing
+against the specification's 0.05 %. A long PMOS (0.3 um by 30 um) from VDD
+to ``tp``, gated by ON, now feeds 0.2 to 0.4 uA into the pair while the
+amplifier is off and nothing while it is on, which holds ``tp`` within about
+0.1 V of its on-state level. The crossing is a row of the modulator
+configuration (``int1_settling_high_supply``) and read 0.0076 % on the
+extracted SVMA1.
+
+The same device in SVMA2 left the ``svma2_loop`` bench without an operating
+point at slow_cold, and SVMA2 has no settling row, so SVMA2 has none.
+
+1.11 Operating point of SVMA2's loop bench after the mirror change
+------------------------------------------------------------------
+
+With the wider mirrors the first operating point of ``svma2_loop`` at
+slow_cold settled with both outputs near VDD and the common-mode loop gain
+never crossed 0 dB, so the bench printed no margin. Initial guesses for the
+mirror gates (0.55 V for the PMOS mirror, 0.4 V for the NMOS mirror) in the
+small-signal benches give the on-state point again.
+
 2. Benches and simulator
 ========================
 
