@@ -9,7 +9,7 @@ RUN_MINUTES := 7
 STOP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime stoptest crossings sweep gds layout plot clean
+.PHONY: setup run test pytest signoff budget cputime stoptest crossings sweep gds layout plot symmetry clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -57,6 +57,19 @@ layout: gds
 
 plot: gds
 	$(PYTHON_EXE) layout/plot.py
+
+# Differential balance of the drawn int1 from its own extraction. The record names
+# the commit of the layout sources, and is written even where an aim is missed;
+# the exit status says so.
+SYMMETRY_RECORD ?= doc/symmetry.rst
+SYMMETRY_TITLE  ?= Symmetry of the drawn first integrator
+
+symmetry: gds
+	signoff extract signoff/int1.toml int1 --out build/symmetry/extract --to build/symmetry
+	@commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- layout cells || commit="$$commit with uncommitted changes"; \
+	$(PYTHON) layout/symmetry.py build/symmetry/int1.spice --commit "$$commit" \
+	  --title "$(SYMMETRY_TITLE)" --rst $(SYMMETRY_RECORD)
 
 # ---------------------------------------------------------------- tests
 test: setup pytest layout signoff
