@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # int1.py
-# Layout of the first integrator: SVMA1 beside int1_sc
+# Layout of the first integrator: SVMA1 below int1_sc
 # ------------------------------------------------------------------------------
 
 import sys
@@ -15,25 +15,24 @@ import svma1  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 # ---------------------------------------------------------------- placement
-# SVMA1 is mirrored so that its INP, INN, OUTP, OUTN and VCM edge faces the
-# capacitor array, and sits beside the array's middle row of units.
-AMPLIFIER_Y = 125.0
-GAP = 8.0                       # between SVMA1 and int1_sc, for the risers below
-
-# Metal4 risers in the gap (from SVMA1's edge) and left of SVMA1 (from its far edge)
-GAP_RISERS = {"VSS": 2.0, "VDD": 3.5, "VCM": 5.0}
-OUTER_RISERS = {"ON": 2.0, "ONB": 3.5}
+# SVMA1 sits below the switch strip, on the array's axis, with the top edge
+# that holds its inputs, outputs, VCM, enables and rails facing the strip.
+# The virtual grounds and the outputs come down the trunks beside the array
+# and turn in along the gap on Metal5, the outputs lower, since their trunks
+# lie outside those of the virtual grounds.
+GAP = 6.0                       # between SVMA1's top edge and int1_sc's foot
+JOIN_Y = {"OUTN": 2.0, "VGP": 4.0}  # heights of the turns above SVMA1, and those of their images
 
 # int1 nets joined to SVMA1 pins
 AMPLIFIER_NET = {"INP": "VGP", "INN": "VGN", "OUTP": "OUTP", "OUTN": "OUTN", "VCM": "VCM",
                  "ON": "P2D", "ONB": "P2DB", "VDD": "VDD", "VSS": "VSS"}
-PORTS_FROM_ARRAY = ["VDD", "VSS", "INP", "INN", "VREFP", "VREFN", "VCM", "OUTP", "OUTN", "D", "DB",
+PORTS_FROM_STRIP = ["VDD", "VSS", "INP", "INN", "VREFP", "VREFN", "VCM", "D", "DB",
                     "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "RST", "RSTB"]
 PORTS_FROM_AMPLIFIER = ["VBN", "VCASN", "VCASP"]
 
 
 def pins(cell):
-    """Labels of a cell's own metal: {text: (x, y, metal number)}."""
+    """Labels of a cell's own metal: {text: [(x, y, metal number)]}."""
     found = {}
     for index in cell.layout().layer_indexes():
         info = cell.layout().get_info(index)
@@ -42,78 +41,68 @@ def pins(cell):
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 position = shape.dtext.position()
-                found[shape.text_string] = (position.x, position.y, info.layer)
+                found.setdefault(shape.text_string, []).append((position.x, position.y, info.layer))
     return found
 
 
-def riser(draw, x, top, bottom):
-    draw.box("Metal3", x - 0.145, top - 0.3, x + 0.145, top + 0.3)        # M3.d, minimum area
-    draw.via("Via3", x, top)
-    draw.box("Metal4", x - 0.15, bottom - 0.15, x + 0.15, top + 0.15)
-    draw.via("Via3", x, bottom)
+def layer_name(number):
+    return next(name for name, (layer, _) in int1_sc.LAYERS.items() if layer == number)
 
 
-def draw_int1(layout):
+def draw_int1(layout, netlist=None):
     """Draw int1 with its two children into layout and return the three cells."""
-    amplifier = svma1.draw(layout)
-    width = amplifier.dbbox().width()
-    amplifier_pins = pins(amplifier)
+    amplifier = svma1.draw(layout, netlist)
+    own = pins(amplifier)
+    (axis, _, _), = [((first[0] + second[0]) / 2, 0, 0) for first, second in zip(own["INP"], own["INN"])]
+    edge = own["INP"][0][1] + 0.25
+    origin_x, origin_y = int1_sc.AXIS - axis, -GAP - edge
+    top = -GAP
+    amplifier_pins = {pin: [(origin_x + x, origin_y + y, layer) for x, y, layer in places]
+                      for pin, places in own.items()}
 
-    # int1_sc ports facing the amplifier, level with its pins
-    port_y = {AMPLIFIER_NET[pin]: AMPLIFIER_Y + amplifier_pins[pin][1] for pin in ("INP", "INN", "OUTP", "OUTN")}
-    network = int1_sc.draw_int1_sc(layout, port_y)
+    # The strip's tracks meet SVMA1's shared pins from below
+    drops = {AMPLIFIER_NET[pin]: [x for x, *_ in amplifier_pins[pin]]
+             for pin in ("VCM", "ON", "ONB", "VDD", "VSS")}
+    network, labels = int1_sc.draw_int1_sc(layout, drops)
 
-    top = layout.create_cell("int1")
-    draw = int1_sc.Drawer(layout, top)
-    near = width                    # SVMA1's edge toward int1_sc
-    left = near + GAP               # int1_sc's left edge
-    top.insert(db.DCellInstArray(network.cell_index(), db.DTrans(left, 0.0)))
-    top.insert(db.DCellInstArray(amplifier.cell_index(), db.DCplxTrans(1.0, 180, True, near, AMPLIFIER_Y)))
+    cell = layout.create_cell("int1")
+    draw = int1_sc.Drawer(layout, cell)
+    cell.insert(db.DCellInstArray(network.cell_index(), db.DTrans(0.0, 0.0)))
+    cell.insert(db.DCellInstArray(amplifier.cell_index(), db.DTrans(origin_x, origin_y)))
 
-    def placed(pin):
-        x, y, _ = amplifier_pins[pin]
-        return near - x, AMPLIFIER_Y + y
-
-    def band(net):
-        return int1_sc.track_y(net)
-
-    # virtual grounds and outputs, straight across on Metal3
-    for pin in ("INP", "INN", "OUTP", "OUTN"):
-        _, y = placed(pin)
-        draw.box("Metal2", near - 0.5, y - 0.13, near + 0.95, y + 0.13)
-        draw.via("Via2", near + 0.8, y)
-        draw.box("Metal3", near + 0.8, y - 0.15, left + 0.5, y + 0.15)
-
-    # VCM and the rails down the gap to the band of int1_sc
-    for pin, offset in GAP_RISERS.items():
-        _, y = placed(pin)
-        x = near + offset
-        half = 0.35 if pin in ("VDD", "VSS") else 0.13
-        draw.box("Metal2", near - 0.5, y - half, x + 0.15, y + half)
-        draw.via("Via2", x, y)
-        riser(draw, x, y, band(AMPLIFIER_NET[pin]))
-        draw.box("Metal3", x - 0.15, band(pin) - 0.145, left + 0.5, band(pin) + 0.145)
-
-    # amplifier enables from the delayed P2 pair, round the far side of SVMA1
-    for pin, offset in OUTER_RISERS.items():
-        x_pin, y = placed(pin)
-        x = near - width - offset
-        draw.box("Metal2", x - 0.15, y - 0.13, x_pin + 0.5, y + 0.13)
-        draw.via("Via2", x, y)
+    # shared nets straight up on Metal4 from SVMA1's spines to their band tracks
+    for pin in ("VCM", "ON", "ONB", "VDD", "VSS"):
         net = AMPLIFIER_NET[pin]
-        riser(draw, x, y, band(net))
-        draw.box("Metal3", x - 0.15, band(net) - 0.145, left + 0.5, band(net) + 0.145)
+        for x, *_ in amplifier_pins[pin]:
+            draw.via("Via3", x, top - 0.25)
+            draw.box("Metal4", x - 0.15, top - 0.4, x + 0.15, int1_sc.track_y(net) + 0.15)
+            draw.via("Via3", x, int1_sc.track_y(net))
 
-    # ports of int1
-    for net in PORTS_FROM_ARRAY:
-        y = port_y[net] if net in ("OUTP", "OUTN") else band(net)
-        draw.box("Metal3", left, y - 0.145, left + 0.5, y + 0.145)
-        draw.label("Metal3", net, left + 0.2, y)
+    # virtual grounds and outputs: trunk down, along the gap on Metal5, down to the spine
+    for pin in ("INP", "OUTN", "INN", "OUTP"):
+        net = AMPLIFIER_NET[pin]
+        left_net = net if net in int1_sc.TRUNKS else int1_sc.swap(net)
+        y = top + JOIN_Y[left_net]
+        trunk = int1_sc.trunk_x(net)
+        layer, width = int1_sc.trunk_layer(net)
+        (x, _, _), = amplifier_pins[pin]
+        draw.box(layer, trunk - width / 2, y - 0.5, trunk + width / 2, 0.5)
+        if layer == "Metal4":
+            draw.via("Via4", trunk, y)
+        draw.box("Metal5", min(trunk, x) - 0.5, y - 0.5, max(trunk, x) + 0.5, y + 0.5)
+        draw.stack_via(x, y)
+        draw.box("Metal3", x - 0.145, top - 0.3, x + 0.145, y + 0.145)
+
+    # ports of int1 on their children's metal
+    for net in PORTS_FROM_STRIP + ["OUTP", "OUTN"]:
+        layer, x, y = labels[net]
+        draw.box(layer, x - 0.2, y - 0.145, x + 0.2, y + 0.145)
+        draw.label(layer, net, x, y)
     for net in PORTS_FROM_AMPLIFIER:
-        x, y = placed(net)
-        draw.box("Metal2", x - 0.5, y - 0.13, x + 0.5, y + 0.13)
-        draw.label("Metal2", net, x, y)
-    return amplifier, network, top
+        x, y, number = amplifier_pins[net][0]
+        draw.box(layer_name(number), x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+        draw.label(layer_name(number), net, x, y)
+    return amplifier, network, cell
 
 
 def write(layout, cell, path):
@@ -127,7 +116,7 @@ def write(layout, cell, path):
 if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
-    for cell in draw_int1(layout):
+    for cell in draw_int1(layout, sys.argv[1] if len(sys.argv) > 1 else None):
         write(layout, cell, ROOT / f"build/gds/{cell.name}.gds")
         box = cell.dbbox()
         print(f"build/gds/{cell.name}.gds: {box.width():.2f} x {box.height():.2f} um")
