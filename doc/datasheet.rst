@@ -307,13 +307,30 @@ alias attenuation is by analysis, from the response of a sinc3 by 32 at
 =================================
 
 The first integrator is drawn by ``layout/int1.py`` and shown below
-(``make plot``). SVMA1 has interdigitated input pairs and mirrors with
-dummies, and ``int1_sc`` a common-centroid array of 48 units of 1 pF with a
-dummy ring. The cell measures 469.3 um by 282.4 um. It passes the kit's DRC
-with no error and LVS in ``signoff/int1.toml``, and its extracted netlist is
-simulated at every corner.
+(``make plot``). The common-centroid array of ``int1_sc``, 48 units of 1 pF
+with a dummy ring, lies at the top, its switch strip below it and SVMA1 at
+the foot. The two halves are mirror images about the array's vertical axis,
+the negative side on the left: every device, stub, track, trunk and spine
+has its image on the other side with the nets exchanged. SVMA1's input pairs
+and mirrors are interdigitated with end dummies in orders that are their own
+mirror images, and its single bias and CMFB devices sit in rows of their own
+on the axis. Where the tracks of a pair must cross between the halves, they
+exchange levels at the axis, with a grounded shield between them elsewhere.
+In the strip, the clocks of NMOS gates lie at the foot of the track band and
+those of PMOS gates at its head, so that no clock track runs beside an input
+or a virtual ground. The cell measures 273.8 um by 407.6 um. It passes the
+kit's DRC with no error and LVS in ``signoff/int1.toml``, and its extracted
+netlist is simulated at every corner.
 
 .. image:: int1_layout.png
+
+The balance of the drawn cell is checked outside CI by ``make symmetry``,
+which extracts ``int1`` and compares each pair of mirror nets in Magic's
+netlist. The record below lists the aims with their outcome, the pairs, every
+coupling between the halves above 0.1 fF and every coupling from a clock or
+DAC control to an input or virtual ground. Every aim is met.
+
+.. include:: symmetry.rst
 
 10. Verification
 ================

@@ -628,3 +628,38 @@ over 5 us, starts its clock after the ramp, and its EN edges lie outside
 its grid too; no run of it has stopped there, with ``trtol=3`` or
 ``trtol=1`` (the CI runs and the stop test of Section 2.15), which shows that
 this did not happen in those runs, not that it cannot.
+
+3. Layout
+=========
+
+3.1 Unbalanced routing of the drawn first integrator
+----------------------------------------------------
+
+The first drawn ``int1`` had a common-centroid array and interdigitated
+pairs and mirrors, but routing that was not mirrored. Its extraction at
+015ffb2 gave the virtual grounds 308.1 and 350.0 fF, SVMA1's inputs 46.0
+and 72.3 fF to ``tp``, mirror gates 43 to 45 % apart, 26.1 fF between the
+two bottom plates of Cs1, 15.2 fF from ``lp`` to ``rn`` and 10.9 fF from
+``P1`` to ``INN`` (record below). Three causes dominated. SVMA1's channel
+tracks were ordered by first use, so that one net of each pair lay beside a
+shared net and its partner did not: INP's track ran beside that of ``tp``
+along the whole PMOS pair. The trunks of the two halves had unequal offsets.
+The switch strip's single band held the sampling nodes of both sides and
+the clocks side by side.
+
+*Fix.* The integrator was redrawn with its halves as mirror images
+(datasheet, Section 9). SVMA1's devices are paired from its input and output
+ports inward, each mirrored group is placed in an order that is its own
+mirror image, and a pair whose tracks must cross between the halves
+exchanges levels at the axis. Two details, met in extractions of working
+trees of the redraw that were not kept, set the last femtofarads. A shared
+net's spine on one side only coupled 12.5 fF to ``OUTP``'s spine and nothing
+to ``OUTN``'s, so every shared net now has a spine on each side. The first
+Metal4 level of an array channel, 0.75 um from the plates of the row below,
+coupled ``rp`` to ``ln`` by 0.77 fF, so the channel grew from 13.3 to 16 um
+with its first levels 2.4 um from the plates, and the two tracks of a
+crossing pair lie three levels apart with a wider shield between them. In
+the record of the redraw (datasheet, Section 9) every aim is met.
+
+.. include:: symmetry_before.rst
+

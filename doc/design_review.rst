@@ -269,7 +269,12 @@ below. Status figures name their runs.
        an input.
      - A script that reads the extraction and prints each differential
        pair's capacitance and each cross-coupling, held to a few per cent.
-     - open; covered by the next stage of work
+     - fixed; redrawn with the halves as mirror images, and ``make
+       symmetry`` on 68e19dc meets every aim (virtual grounds 0.1 %, inputs
+       to ``tp`` 0.2 %, mirror gates 0.7 and 0.6 %, largest coupling between
+       the sampling nodes 0.82 fF, largest from a clock to an input or
+       virtual ground 0.35 fF); ``int1_settle`` on that layout 0.0017 % at
+       typical (``signoff sim``, other corners not run)
    * - E4
      - One CI run costs 25,600 to 27,800 s of CPU, about 3.7 hours on a
        2-core machine against the 2 hours of a landing.

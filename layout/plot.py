@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def plot(gds, png, width=900, height=700):
+def plot(gds, png, width=700):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
@@ -22,6 +22,8 @@ def plot(gds, png, width=900, height=700):
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = round(width * box.height() / box.width())
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), width, height)
 

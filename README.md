@@ -196,7 +196,9 @@ the short benches at the crossings of the operating ranges, `make sweep`
 the model's SNDR against tone level, `make cputime` one whole-modulator run
 at each corner on one thread, and `make stoptest` the whole modulator for 300
 cycles at each corner and five inputs with the decision check of every run
-(`STOP_JOBS` runs at a time, 8 unless set), all outside CI.
+(`STOP_JOBS` runs at a time, 8 unless set), and `make symmetry` the balance
+of the drawn first integrator from its extraction (datasheet, Section 9),
+all outside CI.
 
 `.ci/run` installs make where it is missing and runs `make test`, whose set-up
 installs the other system packages. The Python
