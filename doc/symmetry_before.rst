@@ -1,6 +1,6 @@
 .. ------------------------------------------------------------------------------
 .. symmetry_before.rst
-.. Symmetry record of the drawn first integrator, written by layout/symmetry.py
+.. Symmetry record of the first integrator, by layout/symmetry.py
 .. ------------------------------------------------------------------------------
 
 Symmetry of the first integrator before the mirrored redraw

@@ -250,7 +250,7 @@ def rst_table(header, rows):
 
 
 def record(result, name, title, commit):
-    lines = [".. " + "-" * 78, f".. {name}", ".. Symmetry record of the drawn first integrator, written by layout/symmetry.py",
+    lines = [".. " + "-" * 78, f".. {name}", ".. Symmetry record of the first integrator, by layout/symmetry.py",
              ".. " + "-" * 78, "", title, "~" * len(title), "",
              "The tables below were written by ``layout/symmetry.py`` (``make symmetry``) from Magic's "
              f"extraction of ``int1`` (``signoff extract signoff/int1.toml int1``) as drawn at commit {commit}. "
