@@ -9,7 +9,7 @@ RUN_MINUTES := 7
 STOP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml signoff/_%,$(wildcard signoff/*.toml))
 
-.PHONY: setup run test pytest signoff budget cputime stoptest crossings sweep gds layout plot clean
+.PHONY: setup run test pytest signoff budget cputime stoptest crossings sweep loopfit loopfit-doc gds layout plot clean
 
 # ---------------------------------------------------------------- set-up
 # pydsm builds from source against Debian's libopenblas-dev (cblas.h), so the
@@ -114,6 +114,29 @@ sweep: setup layout
 	@$(PYTHON) model/sweep.py build/sweep/spec/model/$(SWEEP_CORNER)/params.json --out build/sweep/records; \
 	status=$$?; cp build/sweep/records/sndr_sweep.rst build/sweep/records/sndr_sweep.png doc/ || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- loop fit
+# The whole modulator with a -3 dBFS tone for 900 cycles at one corner, outside CI,
+# the model's characterisation at that corner, and the least-squares fit of both
+# integrators' updates against the model (build/loopfit/CORNER/loopfit.rst). The
+# sine run takes about 70 minutes of CPU on one thread. loopfit-doc writes the
+# datasheet's table from the corners already run.
+CORNER ?= slow_hot
+LOOPFIT_CORNERS ?= slow_hot typical
+LOOPFIT := build/loopfit/$(CORNER)
+
+loopfit: setup layout
+	@mkdir -p $(LOOPFIT)
+	git describe --always --dirty > $(LOOPFIT)/commit
+	signoff sim loopfit/loopfit.toml modulator_sine --corner $(CORNER) --samples 0 -j 1 --out $(LOOPFIT)/transistors
+	signoff sim signoff/modulator.toml model --corner $(CORNER) --samples 0 -j 1 --out $(LOOPFIT)/model
+	$(PYTHON) benches/loopfit.py compare $(LOOPFIT)/transistors/spec/modulator_sine/$(CORNER) \
+	  $(LOOPFIT)/model/spec/model/$(CORNER)/params.json --corner $(CORNER) \
+	  --commit "$$(cat $(LOOPFIT)/commit)" --out $(LOOPFIT)
+
+loopfit-doc:
+	$(PYTHON) benches/loopfit.py table $(foreach corner,$(LOOPFIT_CORNERS),build/loopfit/$(corner)/loopfit.json) \
+	  --out doc/loopfit.rst
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench once at the crossings that the ranges allow, outside

@@ -110,6 +110,7 @@ The other parts are listed below with where they live.
 | Block characterisation at each corner | `model/characterise.py`, `benches/model/` | `model` |
 | Real-number model and spectrum | `model/modulator.sv`, `model/run_model.py`, `model/spectrum.py` | `model` |
 | Model against transistors at typical | `benches/agreement.py` | `agreement` |
+| Loop fit of the integrator updates against the model | `benches/modulator_sine.sp`, `benches/loopfit.py`, `loopfit/loopfit.toml` | `modulator_sine`, outside CI |
 | Sinc3 decimator, bench, reset test | `rtl/sinc3_decimator.sv`, `benches/decimator_tb.sv`, `benches/decimator_reset_tb.sv` | `decimator`, `decimator_reset` |
 | Decimator through the stock OpenROAD flow | `flow/decimator/`, `benches/decimator.py` | `decimator_flow` |
 
@@ -194,7 +195,9 @@ make test
 runs, which need its GDS and extraction under build/. `make crossings` runs
 the short benches at the crossings of the operating ranges, `make sweep`
 the model's SNDR against tone level, `make cputime` one whole-modulator run
-at each corner on one thread, and `make stoptest` the whole modulator for 300
+at each corner on one thread, `make loopfit CORNER=slow_hot` a 900-cycle sine
+run at one corner with the least-squares fit of both integrators' updates
+against the model (datasheet, Section 11), and `make stoptest` the whole modulator for 300
 cycles at each corner and five inputs with the decision check of every run
 (`STOP_JOBS` runs at a time, 8 unless set), all outside CI.
 
