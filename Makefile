@@ -119,8 +119,8 @@ sweep: setup layout
 # The whole modulator with a -3 dBFS tone for 900 cycles at one corner, outside CI,
 # the model's characterisation at that corner, and the least-squares fit of both
 # integrators' updates against the model (build/loopfit/CORNER/loopfit.rst). The
-# sine run takes about 70 minutes of CPU on one thread. loopfit-doc writes the
-# datasheet's table from the corners already run.
+# sine run takes about an hour of CPU on one thread. loopfit-doc writes the
+# datasheet's tables from the corners already run.
 CORNER ?= slow_hot
 LOOPFIT_CORNERS ?= slow_hot typical
 LOOPFIT := build/loopfit/$(CORNER)

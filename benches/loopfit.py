@@ -5,7 +5,7 @@
 
 import argparse
 import json
-import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -294,18 +294,25 @@ def compare(states, model, constants):
     full_scale = constants["FULL_SCALE"]
     transistors = fit_transistors(states, full_scale)
     rows = fit_rows(len(states["y1"]))
-    updates = {"int1": int1_terms(states, rows, full_scale)[0], "int2": int2_terms(states, rows, full_scale)[0]}
+    terms = {"int1": int1_terms(states, rows, full_scale), "int2": int2_terms(states, rows, full_scale)}
     predicted = dict(zip(("int1", "int2"), model_updates(model, constants, states, rows)))
     with_table = fit_model(model, constants, states, rows)
     without_table = fit_model(model, constants, states, rows, settling=False)
 
     result = {"cycles": transistors["cycles"]}
     for integrator in ("int1", "int2"):
+        update, columns = terms[integrator]
+        error = update - predicted[integrator]
+        # The same with the model's linear terms replaced by the transistors', which
+        # leaves the part of the error that the cubic term and the curves carry
+        fitted, own = transistors[integrator]["coefficients"], with_table[integrator]["coefficients"]
+        linear = error - sum((fitted[term] - own[term]) * columns[term] for term in TERMS if term != "cubic")
         result[integrator] = {
             "transistors":        figures(transistors[integrator], integrator),
             "model":              figures(with_table[integrator], integrator),
             "model_no_settling":  figures(without_table[integrator], integrator),
-            "one_step_error":     float(np.sqrt(np.mean((updates[integrator] - predicted[integrator]) ** 2))),
+            "one_step_error":     float(np.sqrt(np.mean(error ** 2))),
+            "linear_error":       float(np.sqrt(np.mean(linear ** 2))),
             "moved_residue":      transistors[integrator]["moved_residue"],
         }
     return result
@@ -315,18 +322,18 @@ def compare(states, model, constants):
 # Label, figure, scale, format and the entries of the model that set it
 ROWS = {
     "int1": [
-        ("a1 from the input", "a1_input", 1, "{:.5f}",
+        ("a1 from the input", "a1_input", 1, "{:.6f}",
          "A1 with ``svma1_gain`` and ``svma1_beta``, less the slope of ``settling``"),
-        ("a1 from the DAC", "a1_dac", 1, "{:.5f}", "the same"),
-        ("Leak", "leak", 1e3, "{:.3f}e-3", "``svma1_gain`` and the rows of ``settling`` from a non-zero y1"),
+        ("a1 from the DAC", "a1_dac", 1, "{:.6f}", "the same"),
+        ("Leak (1e-3)", "leak", 1e3, "{:.3f}", "``svma1_gain`` and the rows of ``settling`` from a non-zero y1"),
         ("Cubic term (V^-2)", "cubic", 1, "{:.4f}", "the curvature of ``svma1_gain``"),
         ("Constant (uV)", "constant", 1e6, "{:.1f}", "``svma1_offset_v`` times a1, ``settling`` at zero step"),
         ("Rms residue (uV)", "residue", 1e6, "{:.1f}", "the model's terms beyond the fit"),
     ],
     "int2": [
-        ("a2", "a2", 1, "{:.5f}", "A2 and P2 with ``svma2_gain``"),
-        ("DAC term", "dac", 1e3, "{:.3f}e-3", "none"),
-        ("Leak", "leak", 1e3, "{:.3f}e-3", "``svma2_gain``"),
+        ("a2", "a2", 1, "{:.6f}", "A2 and P2 with ``svma2_gain``"),
+        ("DAC term (1e-6)", "dac", 1e6, "{:.2f}", "none"),
+        ("Leak (1e-3)", "leak", 1e3, "{:.3f}", "``svma2_gain``"),
         ("Cubic term (V^-2)", "cubic", 1, "{:.4f}", "the curvature of ``svma2_gain``"),
         ("Constant (uV)", "constant", 1e6, "{:.1f}", "none"),
         ("Rms residue (uV)", "residue", 1e6, "{:.1f}", "the model's terms beyond the fit"),
@@ -347,6 +354,10 @@ def table(record):
     for key in ("corner", "commit", "cycles", "int1", "int2"):
         if key not in record:
             raise MeasureError(f"the record has no {key}")
+    for integrator in ("int1", "int2"):
+        for key in ("transistors", "model", "model_no_settling", "one_step_error", "linear_error"):
+            if key not in record[integrator]:
+                raise MeasureError(f"the record's {integrator} has no {key}")
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 20 13 13 32", "",
              "   * - Term", "     - Transistors", "     - Model", "     - Model, no settling table",
              "     - Model's entries"]
@@ -361,7 +372,10 @@ def table(record):
                       f"     - {entries}"]
         lines += ["   * - One-step error of the model, rms (uV)",
                   f"     - {found['one_step_error'] * 1e6:.1f}", "     -", "     -",
-                  "     - the model's update on the transistors' states"]
+                  "     - the model's update on the transistors' states",
+                  "   * - The same with the transistors' linear terms (uV)",
+                  f"     - {found['linear_error'] * 1e6:.1f}", "     -", "     -",
+                  "     - the model's gain, DAC, leak and constant terms replaced by the fit's"]
     return "\n".join(lines) + "\n"
 
 
@@ -407,8 +421,6 @@ def print_figures(fits):
 
 def post():
     """Fit of the transistors alone, printed as figures, after the sine run."""
-    import os
-
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise MeasureError("SIGNOFF_VDD is not set")

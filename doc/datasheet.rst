@@ -222,8 +222,9 @@ The model leaves out the following, so its figures do not cover them:
 
 - noise of the references VREFP and VREFN and of VCM,
 - charge injection and clock feedthrough of the switches,
-- any error of the transient that a DC bitstream mean does not show, since
-  the model is compared with the transistors on that mean alone (below).
+- the differences of the loop coefficients that Section 11 finds in the
+  transistors' loop (a lower a1, a larger leak of the first integrator and a
+  constant update), since the parameter file has no entry for them.
 
 The spectrum below is that of a -6 dBFS tone with the parameters of slow_hot,
 drawn by ``doc/plots.py`` from the parameter file of ``make sweep``.
@@ -345,3 +346,72 @@ The crossings of the operating ranges outside CI are recorded in
 ``doc/crossings.rst`` with their misses. The design failures met and their
 fixes are in ``doc/design_notes.rst``, and the review findings in
 ``doc/design_review.rst``.
+
+11. Loop coefficients against the model
+=======================================
+
+The ``modulator_sine`` bench (``benches/modulator_sine.sp``) runs the whole
+modulator with the supply ramp, EN release, source resistances and step
+control of ``modulator_dc`` for 900 CLK cycles, with a -3 dBFS tone at
+812.5 Hz (bin 13 of a 4096-cycle record, so no input sample repeats). It
+records the input, y1, y2, DOUT, P1 and P2. ``benches/loopfit.py`` reads the
+input and y2 5 ns before each fall of P1, and y1 and DOUT 5 ns before the
+fall of the P2 that follows, each while its own SVMA is still on. Over 890
+cycles, the first 8 after EN left out, it fits each integrator's update by
+least squares to the terms
+
+    y1(n) - y1(n-1) = a1u u(n) - a1v v(n) + l1 y1(n-1) + k1 y1(n-1)^3 + c1,
+
+    y2(n) - y2(n-1) = a2 y1(n-1) + d2 v(n-1) + l2 y2(n-1) + k2 y2(n-1)^3 + c2,
+
+where v is +0.6 V for a 1 on DOUT and -0.6 V for a 0, and v(n-1) is the bit
+held while SVMA2 integrates. The alignment is checked on the record itself.
+The fit is repeated with the bit (first integrator) or y1 (second) moved by
+one cycle either way, and the script fails unless every moved fit leaves at
+least twice the residue. In the runs below a moved fit left 58 to 61 mV rms
+(first integrator) and 23 mV rms (second). A negative a1 or a2, which a
+swapped sign gives, also fails.
+
+The model's column is the same fit of the model's own update, evaluated
+without noise on the transistors' sampled states, so both columns describe the
+same cycles. The update is that of ``model/modulator.sv`` with the parameter
+file (``params.json``) that the ``model`` bench writes at the same corner.
+a1 and a2 are the design values A1 = 0.2 and A2 = 0.5 of ``modulator.sv``,
+not measured, reduced by the finite gain of ``svma1_gain`` and ``svma2_gain``
+with the parasitic share from ``svma1_beta`` (first integrator) and the
+constant P2 = 0.05 (second). The leak and the cubic term come from the same
+gain curves, the constant from ``svma1_offset_v``, and the ``settling`` table
+adds its slope to a1, its rows from a non-zero y1 to the leak and its value at
+zero step to the constant. The third column leaves that table out. The
+one-step error is the rms difference between the transistors' update and the
+model's on the same state. The figures after +- are the fit's standard
+errors, taken from its residue.
+
+The two runs were made with the three commands of ``make loopfit`` run one
+after the other by hand, not with the make target itself:
+``signoff sim loopfit/loopfit.toml modulator_sine --corner CORNER --samples 0
+-j 1``, ``signoff sim signoff/modulator.toml model --corner CORNER --samples
+0 -j 1`` and ``python3 benches/loopfit.py compare``, at slow_hot and at
+typical. The sine runs were made on the tree of commit 4e73f3a, side by side
+on one thread each, and took 3,484 s (slow_hot) and 3,647 s (typical) of user
+time. The model benches and the fits ran later on the same netlists and model
+sources, and took 157 and 166 s. ``make loopfit-doc`` wrote the tables below
+(``doc/loopfit.rst``) from those runs.
+
+.. include:: loopfit.rst
+
+At both corners a1 read from the input and from the DAC agree within 5e-6,
+and a2 lies within 0.06 % of 0.5, but the first integrator differs from the
+model in three ways. Its a1 is 0.35 % (slow_hot) and 0.39 % (typical) below
+the model's, its leak is ten and thirteen times the model's (-1.93e-3 and
+-2.03e-3 against -0.20e-3 and -0.15e-3), and its update holds a constant of
+31 and 38 uV, 156 and 190 uV at the input, against less than 1 uV in the
+model. Its one-step error is 293 and 331 uV rms, and with the transistors'
+linear terms in place of the model's it falls to 9.1 and 5.6 uV, close to the
+fit's residue, so these three differences make up the error. The settling
+table moves a1 by at most 1e-6, the leak by 6e-6 and the constant by 0.8 uV.
+The second integrator's a2 is 0.17 % and 0.19 % above the model's, it takes
+no measurable part of the bit (below 4e-6 of v), and its one-step error falls from 68 and 74 uV to 2.8 and 4.5 uV with its
+linear terms replaced. The causes of the lower a1, the leak and the constant
+were not examined, and the model was not rerun with the fitted terms, so
+their effect on its SNDR is not known.

@@ -283,6 +283,9 @@ def test_compare_of_the_ideal_model_reads_the_known_gap(states, constants):
         pytest.approx(KNOWN["int1"]["a1_dac"] - 0.2, abs=2e-5)
     assert record["int2"]["model"]["dac"] == pytest.approx(0.0, abs=1e-12)
     assert record["int1"]["one_step_error"] > 1e-4
+    # With the fitted linear terms in place only the cubic term and the noise remain.
+    assert record["int1"]["linear_error"] < 2e-5
+    assert record["int2"]["linear_error"] < 2e-5
 
 
 def test_table_lists_both_integrators_and_the_run(states, constants):
