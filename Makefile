@@ -154,7 +154,7 @@ loopfit-doc:
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench once at the crossings that the ranges allow, outside
 # CI. Every run's output, failures too, lands in build/crossings/.
-CROSSING_BENCHES := svma1_gain svma1_loop int1_settle svma2_loop ffsum comparator_offset clkgen
+CROSSING_BENCHES := svma1_gain svma1_peak svma1_loop int1_settle svma2_peak svma2_loop ffsum comparator_offset clkgen
 CROSSINGS := fast_hot:temp=-20 fast_hot:vdd=1.08 slow_hot:vdd=1.32 \
              fast_mos_slow_passives:- slow_mos_fast_passives:-
 

@@ -98,7 +98,7 @@ xmrpn  vgnb   rstb   vcm    vdd    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 .nodeset v(xa.xcm.cm)=0.65 v(xa.tail)=0.3 v(xa.tp)=0.95 v(xa.tn)=0.15
 * The mirror gates too: with the wider mirrors the first operating point of SVMA2
 * at slow_cold otherwise settles with both outputs near a rail.
-.nodeset v(xa.gpp)=0.55 v(xa.gpn)=0.55 v(xa.gnp)=0.4 v(xa.gnn)=0.4
+.nodeset v(xa.gpp)=0.5 v(xa.gpn)=0.5 v(xa.gnp)=0.45 v(xa.gnn)=0.45
 
 * ---------------------------------------------------------------- analyses
 * The left plates are stepped over 13 levels from -vset_max to +vset_max and the

@@ -139,6 +139,18 @@ that its own bench characterised at the same corner from the same netlists.
 
 .. include:: results.rst
 
+The class-AB transfer of SVMA1 with its outputs held at VCM is shown below
+(``svma1_peak`` at typical, extracted SVMA1, ``signoff sim`` on 3ff0c06 and
+on 015ffb2 before the repair, drawn by ``doc/class_ab_plot.py``). Each half
+of the curve is divided by the tail that feeds its mirror. The peak reaches
+eq. 3.48 of 'Low-power high-resolution CMOS switched-capacitor delta-sigma
+ADCs' (Section 3.3), 1.5 times the tail for kz = kb = 1, at every corner
+(rows ``svma1_class_ab`` and ``svma2_class_ab`` above). Note that
+``int1_settle`` reads the amplifier's current at its output pins, so its
+wake-up peak leaves out the current into SVMA1's own 1.9 pF load.
+
+.. image:: svma1_class_ab.png
+
 5. Offsets
 ==========
 
@@ -157,10 +169,14 @@ budget, and the comparator's -8.90 to +8.65 mV at its input.
 The supply current is read from the whole-modulator transient, averaged over
 the 64 measured cycles, with IBIAS drawn from the measured supply. The
 specification's limit (25 uA at typical, 1.2 V and 27 C, decimator excluded)
-is held at 0 FS, where the sign-off run of Section 4 read 15.5 uA. The same
-bench printed 14.4 uA at slow_hot and 17.2 uA at fast_hot at +0.5 FS
-(``signoff sim signoff/modulator.toml modulator_dc`` at those corners, on the
-extracted first integrator).
+is held at 0 FS, where the sign-off run of Section 4 read SUPPLY_CI uA.
+Before the class-AB repair of the SVMAs it read 15.5 uA (CI run of 73e310b).
+The repair keeps the tails and adds the trickle that holds SVMA1's PMOS
+source while it is off, 0.2 to 0.4 uA during the off half-cycle and the
+reset. The tails were not lowered: at 0.75 and 0.6 of their present current
+the first integrator misses its settling limit at slow_cold (design notes,
+Section 1.9), so the aim of about 10 uA is not reached and stands in
+``signoff/pending``.
 
 7. Model
 ========
@@ -337,7 +353,11 @@ DAC control to an input or virtual ground. Every aim is met.
 ================
 
 Four planted faults, each a patch applied to a copy, are rerun by the
-sign-off and must be caught. They are listed below.
+sign-off and must be caught. They are listed below. Since the class-AB
+repair the model no longer misses a row with the tails at half their
+current (SNDR 79.2 dB at slow_hot, ``signoff sim`` of the ``model`` bench on
+a patched copy of 3ff0c06), so the half-current slip is held by the settling
+row and the third-current slip by the model.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +368,10 @@ sign-off and must be caught. They are listed below.
      - Caught by
    * - ``bias_diode_width``
      - bias reference diode three times too wide
-     - ``int1_settling``
+     - ``model_sndr`` (61.2 dB at slow_cold)
    * - ``bias_diode_double``
      - bias reference diode twice too wide
-     - ``model_sndr``, through the model's settling table
+     - ``int1_settling``
    * - ``ci1_unit_slip``
      - a Ci1 unit moved out of the common-centroid order in the layout
      - LVS of ``int1``

@@ -99,7 +99,7 @@ fast_hot) or the thermal noise entry above its -96 dBFS target, since it
 lowers the pole of the mirror diodes and widens the noise bandwidth. kz stays
 at 1. Every step still settles within 0.006 % (``int1_settle`` at four
 corners), so the slewing costs no row. Holding or precharging the PMOS pair's
-source while SVMA1 is off would remove the cause and is not made yet.
+source while SVMA1 is off would remove the cause, and is made in Section 1.10.
 
 1.8 Incomplete reset in the settling bench after the resize
 -----------------------------------------------------------
@@ -186,8 +186,24 @@ point at slow_cold, and SVMA2 has no settling row, so SVMA2 has none.
 With the wider mirrors the first operating point of ``svma2_loop`` at
 slow_cold settled with both outputs near VDD and the common-mode loop gain
 never crossed 0 dB, so the bench printed no margin. Initial guesses for the
-mirror gates (0.55 V for the PMOS mirror, 0.4 V for the NMOS mirror) in the
-small-signal benches give the on-state point again.
+mirror gates in the small-signal benches give the on-state point again. With
+0.55 V for the PMOS mirror and 0.4 V for the NMOS mirror the same happened
+at ss MOS with bcs passives (``make crossings``), and 0.6 V and 0.35 V failed
+at slow_cold; 0.5 V and 0.45 V found the on-state point in every run of
+``svma1_gain``, ``svma1_loop``, ``svma1_noise`` and ``svma2_loop`` at the
+four corners and the five crossings (31 runs, copies of their decks).
+
+1.12 Planted bias faults after the class-AB repair
+-------------------------------------------------
+
+With the tails at half their current (``bias_diode_double``) the repaired
+amplifiers still slew fast enough for the model: its SNDR read 79.2 dB at
+slow_hot, 79.7 dB at typical and 80.8 and 80.9 dB at slow_cold and fast_hot,
+so the fault no longer failed ``model_sndr``. It fails ``int1_settling``
+(0.78 % at slow_hot). The third-current slip (``bias_diode_width``) takes
+the model's SNDR to 61.2 dB and its SFDR to 61.4 dB at slow_cold, so the two
+faults swapped rows. Both were run with ``signoff sim`` on patched copies
+of 3ff0c06.
 
 2. Benches and simulator
 ========================

@@ -251,7 +251,16 @@ below. Status figures name their runs.
      - A DC peak-current bench of each SVMA at every corner against
        I_max = (1 + kz/2) kb I_tail, and the wake-up recovery in
        ``int1_settle``.
-     - open; covered by the next stage of work
+     - fixed at kz = 1, aim missed: eight-unit cascode-gate stacks, mirror
+       units doubled, cascodes as wide as MG and 1.9 pF across SVMA1's
+       outputs; ``svma1_peak`` reads 1.43 to 1.49 times the tail and
+       ``svma2_peak`` 1.47 to 1.48 over the four corners (0.57 to 0.63 and
+       0.65 to 0.71 on 015ffb2), against 1.5 from eq. 3.48, and both are
+       rows at 1.3; the wake-up recovery at typical is 370 ns (462 ns
+       before). A larger kz was swept and left a slow settling component,
+       so the aim of 3 stands in ``signoff/pending`` (design notes,
+       Section 1.9). Figures from ``signoff sim`` on 3ff0c06, extracted
+       SVMA1.
    * - E2
      - The PMOS pair's source ``tp`` floats while SVMA1 is off and leaks to
        0.012 V during a long reset. At slow_hot and 1.32 V the first P2 after
@@ -259,7 +268,10 @@ below. Status figures name their runs.
      - row
      - ``tp`` held near its on-state level while SVMA1 is off.
      - ``int1_settle`` at slow_hot and 1.32 V, kept as a row.
-     - open; covered by the next stage of work
+     - fixed: a 0.3 um by 30 um PMOS gated by ON feeds 0.2 to 0.4 uA into
+       ``tp`` while SVMA1 is off; the row ``int1_settling_high_supply``
+       reads 0.0150 % (``signoff sim`` on 3ff0c06, extracted SVMA1) (design
+       notes, Section 1.10)
    * - E3
      - The drawn first integrator is not symmetric: VGP carries 349.2 fF
        and VGN 307.2 fF, the inputs couple to ``tp`` unequally, the mirror
@@ -270,11 +282,11 @@ below. Status figures name their runs.
      - A script that reads the extraction and prints each differential
        pair's capacitance and each cross-coupling, held to a few per cent.
      - fixed; redrawn with the halves as mirror images, and ``make
-       symmetry`` on 68e19dc meets every aim (virtual grounds 0.1 %, inputs
-       to ``tp`` 0.2 %, mirror gates 0.7 and 0.6 %, largest coupling between
-       the sampling nodes 0.82 fF, largest from a clock to an input or
-       virtual ground 0.35 fF); ``int1_settle`` on that layout 0.0017 % at
-       typical (``signoff sim``, other corners not run)
+       symmetry`` on 3ff0c06, with the repaired SVMA1, meets every aim
+       (virtual grounds 0.1 %, inputs to ``tp`` 0.3 %, mirror gates 0.4 and
+       0.3 %, largest coupling between the sampling nodes 0.82 fF, largest
+       from a clock to an input or virtual ground 0.39 fF); the record is
+       in the datasheet, Section 9
    * - E4
      - One CI run costs 25,600 to 27,800 s of CPU, about 3.7 hours on a
        2-core machine against the 2 hours of a landing.
