@@ -169,7 +169,7 @@ budget, and the comparator's -8.90 to +8.65 mV at its input.
 The supply current is read from the whole-modulator transient, averaged over
 the 64 measured cycles, with IBIAS drawn from the measured supply. The
 specification's limit (25 uA at typical, 1.2 V and 27 C, decimator excluded)
-is held at 0 FS, where the sign-off run of Section 4 read SUPPLY_CI uA.
+is held at 0 FS, where the sign-off run of Section 4 read SUPPLYCI uA.
 Before the class-AB repair of the SVMAs it read 15.5 uA (CI run of 73e310b).
 The repair keeps the tails and adds the trickle that holds SVMA1's PMOS
 source while it is off, 0.2 to 0.4 uA during the off half-cycle and the
