@@ -12,7 +12,7 @@ lilac-delta: crossings
 
 Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, by ``make crossings`` with
-``crossings/crossings.toml``, on a clean clone of commit 0bda349. The runs used
+``crossings/crossings.toml``, on the tree of commit 8786f74. The runs used
 the extracted ``svma1`` and ``int1_sc`` and the schematics of every other
 block, without mismatch. Fast and cold at 1.32 V is the ``fast_hot`` corner
 at -20 C, fast and hot at 1.08 V is ``fast_hot`` at 1.08 V, and slow and hot
@@ -39,35 +39,47 @@ outputs are under build/crossings/ of that tree.
      - ff MOS, wcs passives
      - ss MOS, bcs passives
    * - ``svma1_gain`` gain (at least 46 dB)
-     - 63.8 dB
-     - 55.1 dB
-     - 56.5 dB
-     - 56.3 dB
-     - 64.0 dB
+     - 80.0 dB
+     - 62.6 dB
+     - 62.5 dB
+     - 63.0 dB
+     - 81.8 dB
    * - ``svma1_gain`` operating point (at most 5 mV)
-     - 0.98 mV
-     - 0.55 mV
-     - 0.88 mV
-     - 0.45 mV
-     - 1.41 mV
+     - 0.26 mV
+     - 0.26 mV
+     - 0.27 mV
+     - 0.22 mV
+     - 0.41 mV
+   * - ``svma1_peak`` class-AB peak over the tail (at least 1.3)
+     - 1.478
+     - 1.428
+     - 1.451
+     - 1.443
+     - 1.485
    * - ``svma1_loop`` least margin (at least 45 deg)
-     - 54.2 deg
-     - 59.7 deg
-     - 59.2 deg
-     - 59.0 deg
-     - 55.3 deg
+     - 47.9 deg
+     - 51.5 deg
+     - 53.0 deg
+     - 52.4 deg
+     - 50.0 deg
+   * - ``svma2_peak`` class-AB peak over the tail (at least 1.3)
+     - 1.476
+     - 1.488
+     - 1.461
+     - 1.483
+     - 1.468
    * - ``svma2_loop`` least margin (at least 45 deg)
-     - 76.8 deg
-     - 77.6 deg
-     - 77.8 deg
-     - 77.8 deg
-     - 76.7 deg
+     - 69.9 deg
+     - 72.4 deg
+     - 74.9 deg
+     - 74.2 deg
+     - 71.7 deg
    * - ``int1_settle`` settling error (at most 0.05 %)
-     - 0.0005 %
-     - 0.0048 %
-     - **0.072 %, missed**
-     - 0.0050 %
-     - 0.0048 %
+     - 0.0020 %
+     - 0.0117 %
+     - 0.0150 %
+     - 0.0068 %
+     - 0.0010 %
    * - ``ffsum`` ratios y1/u and y2/u (5 and 10)
      - 4.96, 9.90
      - 4.96, 9.90
@@ -108,15 +120,11 @@ ran with a 10 ns step limit (design notes, Section 2.16).
 3. Open cases
 =============
 
-One case is listed and not mended.
-
-The first integrator misses its settling limit at slow_hot and 1.32 V: the
-+1.2 V step from reset ends 0.072 % short of its tenfold reference (0.24038
-against 0.24055 V), while every other step there reads within 0.0049 % and
-the same step within 0.0043 % at the sign-off corner at 1.08 V. It is not a
-row of CI, because the sign-off configuration takes its corners from the
-locked limits. The cause is the PMOS pair's source left floating while
-SVMA1 is off (design review, E2).
+No case is open. The first integrator's settling at slow_hot and 1.32 V,
+which missed at 0.072 % in the record of 0bda349 because the PMOS pair's
+source floated while SVMA1 was off (design review, E2), reads 0.0150 % with
+that node held (design notes, Section 1.10), and is now a row of the
+sign-off configuration (``int1_settling_high_supply``).
 
 The ``clkgen`` bench, which stopped at ss MOS with bcs passives in the
 record of df9993c, completed at every crossing in this run, and in a sweep

@@ -160,7 +160,7 @@ the whole-modulator rows above include it. The comparator's offset is shaped
 by the loop. The ``svma1_offset`` and ``comparator_offset`` rows of
 Section 4 give the mean plus and minus three sigma over the 16 mismatch
 samples of the sign-off run, and are reported without a limit. In that run
-SVMA1's input offset spans -1.24 to +1.37 mV, inside the 3 mV of the DC
+SVMA1's input offset spans -0.80 to +0.82 mV, inside the 3 mV of the DC
 budget, and the comparator's -8.90 to +8.65 mV at its input.
 
 6. Supply current
@@ -169,7 +169,7 @@ budget, and the comparator's -8.90 to +8.65 mV at its input.
 The supply current is read from the whole-modulator transient, averaged over
 the 64 measured cycles, with IBIAS drawn from the measured supply. The
 specification's limit (25 uA at typical, 1.2 V and 27 C, decimator excluded)
-is held at 0 FS, where the sign-off run of Section 4 read SUPPLYCI uA.
+is held at 0 FS, where the sign-off run of Section 4 read 16.06 uA.
 Before the class-AB repair of the SVMAs it read 15.5 uA (CI run of 73e310b).
 The repair keeps the tails and adds the trickle that holds SVMA1's PMOS
 source while it is off, 0.2 to 0.4 uA during the off half-cycle and the
@@ -424,31 +424,44 @@ one-step error is the rms difference between the transistors' update and the
 model's on the same state. The figures after +- are the fit's standard
 errors, taken from its residue.
 
-The two runs were made with the three commands of ``make loopfit`` run one
-after the other by hand, not with the make target itself:
-``signoff sim loopfit/loopfit.toml modulator_sine --corner CORNER --samples 0
--j 1``, ``signoff sim signoff/modulator.toml model --corner CORNER --samples
-0 -j 1`` and ``python3 benches/loopfit.py compare``, at slow_hot and at
-typical. The sine runs were made on the tree of commit 4e73f3a, side by side
-on one thread each, and took 3,484 s (slow_hot) and 3,647 s (typical) of user
-time. The model benches and the fits ran later on the same netlists and model
-sources, and took 157 and 166 s. ``make loopfit-doc`` wrote the tables below
-(``doc/loopfit.rst``) from those runs.
+The fit was run before and after the class-AB repair of the SVMAs and the
+symmetric redraw of the first integrator. Before, the three commands of
+``make loopfit`` were run one after the other by hand, not with the make
+target itself: ``signoff sim loopfit/loopfit.toml modulator_sine --corner
+CORNER --samples 0 -j 1``, ``signoff sim signoff/modulator.toml model
+--corner CORNER --samples 0 -j 1`` and ``python3 benches/loopfit.py
+compare``, at slow_hot and at typical, with the sine runs on the tree of
+commit 4e73f3a (3,480 and 3,643 s of transient analysis, side by side on one
+thread each). After, ``make loopfit CORNER=slow_hot`` and ``make loopfit
+CORNER=typical`` ran on the tree of commit 24b72da, side by side and beside
+a clean-clone CI run, so their sine runs took 5,085 and 5,271 s.
+``make loopfit-doc`` wrote the tables, those after the repair first
+(``doc/loopfit.rst``), then those before it (``doc/loopfit_before.rst``,
+written by the same script from the earlier runs).
 
 .. include:: loopfit.rst
 
-At both corners a1 read from the input and from the DAC agree within 5e-6,
-and a2 lies within 0.06 % of 0.5, but the first integrator differs from the
-model in three ways. Its a1 is 0.35 % (slow_hot) and 0.39 % (typical) below
-the model's, its leak is ten and thirteen times the model's (-1.93e-3 and
--2.03e-3 against -0.20e-3 and -0.15e-3), and its update holds a constant of
-31 and 38 uV, 156 and 190 uV at the input, against less than 1 uV in the
-model. Its one-step error is 293 and 331 uV rms, and with the transistors'
-linear terms in place of the model's it falls to 9.1 and 5.6 uV, close to the
-fit's residue, so these three differences make up the error. The settling
-table moves a1 by at most 1e-6, the leak by 6e-6 and the constant by 0.8 uV.
-The second integrator's a2 is 0.17 % and 0.19 % above the model's, it takes
-no measurable part of the bit (below 4e-6 of v), and its one-step error falls from 68 and 74 uV to 2.8 and 4.5 uV with its
-linear terms replaced. The causes of the lower a1, the leak and the constant
-were not examined, and the model was not rerun with the fitted terms, so
-their effect on its SNDR is not known.
+.. include:: loopfit_before.rst
+
+Before the repair, a1 read from the input and from the DAC agreed within
+5e-6 at both corners, and a2 lay within 0.06 % of 0.5, but the first
+integrator differed from the model in three ways. Its a1 was 0.35 %
+(slow_hot) and 0.39 % (typical) below the model's, its leak was ten and
+thirteen times the model's (-1.93e-3 and -2.03e-3 against -0.20e-3 and
+-0.15e-3), and its update held a constant of 31 and 38 uV, against less than
+1 uV in the model. The model's one-step error was 293 and 331 uV rms, and
+with the transistors' linear terms in its place it fell to 9.1 and 5.6 uV,
+so these three differences made up the error.
+
+After the repair the first integrator's a1 is 0.20018 and 0.20013 from the
+input (0.20017 and 0.20010 from the DAC), 0.09 % and 0.07 % above the
+model's, whose a1 rose to 0.19999 and 0.19998 with the higher gain of the
+repaired SVMA1. The constant fell to 0.8 and 0.3 uV, and the leak is -2.44e-3 and -2.32e-3 against the model's
++0.03e-3 and -0.02e-3. The fit's residue rose from 8.3 and 5.2 uV rms to 37
+and 18 uV rms, and at slow_hot a cubic term of 0.014 +- 0.002 V^-2 appears
+(-0.0035 +- 0.0008 V^-2 at typical); the model's one-step error is 256 and
+232 uV rms, 39 and 19 uV with the transistors' linear terms. a2 is 0.50082
+and 0.50093 and the second integrator's leak fell from -6.8e-4 and -3.7e-4 to
+-0.8e-4 and +0.07e-4. The cause of the larger residue and of the leak, and
+the model rerun with the fitted terms, were not examined, so their effect on
+its SNDR is not known.

@@ -125,11 +125,13 @@ grows with the current.
 
 Three changes restore the boost in both amplifiers. The cascode-gate stacks
 of the bias block hold eight mirror units in series instead of five, so that
-the composite sits about 0.2 V from its rail at rest. Every mirror device
+the composite has 0.23 to 0.31 V across it at rest (typical and slow_cold,
+schematic). Every mirror device
 has twice its unit count, which keeps the composite in moderate inversion at
 the peak. The cascodes are as wide as MG rather than MG/2, so that their own
 gate-source voltage rises little at the peak. SVMA1 now reads 1.43 to 1.49
-and SVMA2 1.47 to 1.48 (Section 4), which is eq. 3.48 for their kz and kb.
+and SVMA2 1.47 to 1.48 (datasheet, Section 4), which is eq. 3.48 for their kz
+and kb.
 
 The wider mirrors raise the amplifier's differential gain at rest, which
 widened the noise bandwidth and lowered the margin: on the schematics, with
@@ -174,8 +176,8 @@ against the specification's 0.05 %. A long PMOS (0.3 um by 30 um) from VDD
 to ``tp``, gated by ON, now feeds 0.2 to 0.4 uA into the pair while the
 amplifier is off and nothing while it is on, which holds ``tp`` within about
 0.1 V of its on-state level. The crossing is a row of the modulator
-configuration (``int1_settling_high_supply``) and read 0.0076 % on the
-extracted SVMA1.
+configuration (``int1_settling_high_supply``) and reads 0.0150 % on the
+extracted SVMA1 in the CI run of ee48faa.
 
 The same device in SVMA2 left the ``svma2_loop`` bench without an operating
 point at slow_cold, and SVMA2 has no settling row, so SVMA2 has none.

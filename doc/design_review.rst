@@ -302,7 +302,9 @@ below. Status figures name their runs.
        15,947 s of CPU and 45 minutes on 8 otherwise idle cores (17,178 s
        and 97 minutes for 73e310b on shared cores), against the limit of
        12,000 s, which stands in
-       ``signoff/pending`` (README, Section 4; design notes, Section 2.15)
+       ``signoff/pending`` (README, Section 4; design notes, Section 2.15);
+       the clean-clone CI run of ee48faa, after the class-AB repair, took
+       16,425 s beside two one-thread runs
    * - E5
      - The clock generator's bench stops with 'timestep too small' at ss MOS
        with bcs passives.

@@ -3,7 +3,7 @@
 .. Result tables of one sign-off run, written by doc/results.py
 .. ------------------------------------------------------------------------------
 
-The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit 73e310b, 2026-12-25 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
+The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit ee48faa, 2026-12-25 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
 
 Modulator configuration
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -48,6 +48,33 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 9.902
      - 
      - schematic
+     - met on the schematic
+   * - SVMA1: peak output current over its tail current, outputs at VCM, vid to +-0.3 V
+     - >= 1.3
+     - 1.48
+     - 1.485
+     - 1.428
+     - 1.446
+     - 
+     - extracted svma1, other cells schematic
+     - met on the schematic
+   * - SVMA2: peak output current over its tail current, outputs at VCM, vid to +-0.3 V
+     - >= 1.3
+     - 1.471
+     - 1.468
+     - 1.469
+     - 1.483
+     - 
+     - schematic
+     - met on the schematic
+   * - First integrator: settling error after waking from off, slow and hot at 1.32 V
+     - <= 0.05 %
+     - 
+     - 
+     - 0.01496
+     - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Transistors: decisions whose DOUT is not within 10 % of a rail, zero input
      - <= 0
@@ -258,28 +285,28 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - SVMA1 gain bench: operating point against the transient, largest difference
      - <= 5 mV
-     - 0.886
-     - 1.235
-     - 1.031
-     - 0.498
+     - 0.3198
+     - 0.3934
+     - 0.3102
+     - 0.2296
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - SVMA1 loop bench: operating point against the transient, largest difference
      - <= 5 mV
-     - 0.8862
-     - 1.235
-     - 1.031
-     - 0.498
+     - 0.3198
+     - 0.3934
+     - 0.3102
+     - 0.2295
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - SVMA2 loop bench: operating point against the transient, largest difference
      - <= 5 mV
-     - 0.1714
-     - 0.2326
-     - 0.198
-     - 0.1297
+     - 0.1693
+     - 0.232
+     - 0.1998
+     - 0.1278
      - 
      - schematic
      - met on the schematic
@@ -287,7 +314,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= -96 dBFS
      - 
      - 
-     - -96.11
+     - -97.56
      - 
      - 
      - extracted svma1, other cells schematic
@@ -296,41 +323,41 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= -96 dBFS
      - 
      - 
-     - -96.35
+     - -97.43
      - 
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone, 1 kHz band, worst corner
      - >= 76 dB
-     - 80.98
-     - 81.68
-     - 81.05
-     - 80.74
+     - 81.33
+     - 82.16
+     - 81.62
+     - 80.8
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SFDR, -6 dBFS tone, worst corner
      - >= 80 dB
-     - 91.13
-     - 89.46
-     - 91.89
-     - 91.07
+     - 90.28
+     - 91.93
+     - 90.98
+     - 89.63
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone (stretch goal)
      - >= 82 dB (stretch)
-     - 80.98
-     - 81.68
-     - 81.05
-     - 80.74
+     - 81.33
+     - 82.16
+     - 81.62
+     - 80.8
      - 
      - extracted int1_sc and svma1, other cells schematic
      - missed on the schematic (stretch)
    * - Model against transistors: DC bitstream mean at -0.5, 0 and +0.5 FS
      - <= 0.01 FS
-     - 0.001894
+     - 1.388e-17
      - 
      - 
      - 
@@ -339,46 +366,46 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - SVMA1 open-loop DC gain, lowest over differential outputs within +-0.3 V
      - >= 46 dB
-     - 61.57
-     - 63.98
-     - 55.46
-     - 56.38
+     - 70.19
+     - 74.69
+     - 62.2
+     - 62.99
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - First integrator: settling error of a full-scale step at the end of its phase, after waking from off
      - <= 0.05 %
-     - 0.001375
-     - 0.01325
-     - 0.004292
-     - 0.004083
+     - 0.004958
+     - 0.0008792
+     - 0.008704
+     - 0.01083
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - SVMA1 in its integrator loop: least phase margin of the differential and common-mode loops
      - >= 45 deg
-     - 57.34
-     - 56.41
-     - 61.16
-     - 57.95
+     - 51.14
+     - 52.37
+     - 54.53
+     - 49.98
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - SVMA2 in its integrator loop: least phase margin of the differential and common-mode loops
      - >= 45 deg
-     - 77.34
-     - 76.78
-     - 77.53
-     - 77.67
+     - 73.02
+     - 74.23
+     - 75.59
+     - 71.68
      - 
      - schematic
      - met on the schematic
    * - Transistors, untrimmed: triangle-weighted bitstream mean error at +0.5 FS, every corner
      - <= 0.02 FS
-     - 0.001894
      - 0
      - 0
-     - 0.001894
+     - 0
+     - 0
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
@@ -388,12 +415,12 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 
      - 
      - 
-     - 0 to 0.003788 (16)
+     - 0 to 0.001894 (16)
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Transistors, untrimmed: bitstream mean error at -0.5, 0 and +0.5 FS
      - <= 0.02 FS
-     - 0.001894
+     - 6.939e-18
      - 
      - 
      - 
@@ -402,7 +429,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - Supply current at 1.2 V and 27 C, decimator excluded
      - <= 25 uA
-     - 15.54
+     - 16.06
      - 
      - 
      - 
@@ -415,7 +442,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - 
      - 
      - 
-     - -1.239 to 1.374 (mean +- 3sigma of 16 samples)
+     - -0.8024 to 0.8218 (mean +- 3sigma of 16 samples)
      - extracted svma1, other cells schematic
      - measured on the schematic (stretch)
    * - Comparator input offset, untrimmed, reported
@@ -501,10 +528,10 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - Status
    * - Drawn first integrator, extracted: settling error of a full-scale step at the end of its phase, after waking from off
      - <= 0.05 %
-     - 0.001625
-     - 0.01179
-     - 0.003375
-     - 0.003292
+     - 0.00625
+     - 0.003642
+     - 0.009375
+     - 0.01333
      - 
      - extracted, whole cell
      - met

@@ -78,9 +78,10 @@ budget (`model/budget.py`, run with `make budget`).
 The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
 each corner and over the mismatch samples, written by `doc/results.py` from
 one sign-off run and naming that run. In the clean-clone run of `.ci/run` on
-commit 73e310b both configurations ended SIGNOFF PASS, with the four
-planted faults caught and one row in the pending list, the CI run's own CPU
-time (below). Its main figures are listed below. The first integrator (`svma1` and
+commit ee48faa both configurations ended SIGNOFF PASS, with the four
+planted faults caught; the pending list holds the CI run's own CPU time
+(below) and two aims of the class-AB repair, the peak current and the
+supply current (design notes, Section 1.9). Its main figures are listed below. The first integrator (`svma1` and
 `int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
 extraction as one cell, `int1`, in `signoff/int1.toml`; the whole-modulator
 benches simulate its extraction with the fingers of each device merged, and
@@ -88,18 +89,20 @@ every other block from its schematic with estimated wire loads.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Model SNDR, -6 dBFS | at least 76 dB | 80.74 dB | fast_hot | model, characterised on the extracted first integrator |
-| Model SFDR, -6 dBFS | at least 80 dB | 89.46 dB | slow_cold | the same |
-| Model SNDR, stretch | at least 82 dB | 80.74 dB (missed at every corner: 80.98, 81.68, 81.05 and 80.74 dB at typical, slow_cold, slow_hot and fast_hot) | fast_hot | the same |
-| Model against transistors, DC mean | at most 0.01 FS | 0.0019 FS | typical | extracted svma1 and int1_sc |
-| SVMA1 open-loop DC gain over +-0.3 V | at least 46 dB | 55.46 dB | slow_hot | extracted svma1 |
-| First integrator settling (leaves) | at most 0.05 % | 0.0133 % | slow_cold | extracted svma1 and int1_sc |
-| First integrator settling (drawn int1) | at most 0.05 % | 0.0118 % | slow_cold | extracted int1 |
-| SVMA1 and SVMA2 loop phase margin | at least 45 deg | 56.41 deg | slow_cold | extracted svma1 |
-| Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0038 FS | typical, mismatch samples 3 and 8 | extracted svma1 and int1_sc |
-| Bitstream mean error, -0.5, 0, +0.5 FS | at most 0.02 FS | 0.0019 FS | typical | the same |
-| Supply current, 0 FS | at most 25 uA | 15.54 uA | typical | the same |
-| SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -96.11 and -96.35 dBFS | slow_hot | extracted svma1 |
+| Model SNDR, -6 dBFS | at least 76 dB | 80.80 dB | fast_hot | model, characterised on the extracted first integrator |
+| Model SFDR, -6 dBFS | at least 80 dB | 89.63 dB | fast_hot | the same |
+| Model SNDR, stretch | at least 82 dB | 80.80 dB (met at slow_cold only: 81.33, 82.16, 81.62 and 80.80 dB at typical, slow_cold, slow_hot and fast_hot) | fast_hot | the same |
+| Model against transistors, DC mean | at most 0.01 FS | 0 FS (both means equal at -0.5, 0 and +0.5 FS) | typical | extracted svma1 and int1_sc |
+| SVMA1 open-loop DC gain over +-0.3 V | at least 46 dB | 62.20 dB | slow_hot | extracted svma1 |
+| First integrator settling (leaves) | at most 0.05 % | 0.0108 % | fast_hot | extracted svma1 and int1_sc |
+| First integrator settling, slow_hot at 1.32 V (own row) | at most 0.05 % | 0.0150 % | slow_hot, 1.32 V | the same |
+| First integrator settling (drawn int1) | at most 0.05 % | 0.0133 % | fast_hot | extracted int1 |
+| SVMA1 and SVMA2 loop phase margin | at least 45 deg | 49.98 deg | fast_hot (SVMA1) | extracted svma1 |
+| SVMA1 and SVMA2 class-AB peak over the tail (own rows) | at least 1.3 | 1.428 and 1.468 | slow_hot, slow_cold | extracted svma1, schematic svma2 |
+| Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0019 FS | mismatch samples | extracted svma1 and int1_sc |
+| Bitstream mean error, -0.5, 0, +0.5 FS | at most 0.02 FS | 0 FS | typical | the same |
+| Supply current, 0 FS | at most 25 uA | 16.06 uA | typical | the same |
+| SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -97.56 and -97.43 dBFS | slow_hot | extracted svma1 |
 | Decimator droop at 1 kHz | at most 0.7 dB | 0.6726 dB | RTL | RTL |
 | Decimator setup and hold slack, 5 % derate | at least 0 ns | 1,850 and 0.125 ns | slow, fast | routed |
 
@@ -110,15 +113,27 @@ The other parts are listed below with where they live.
 | Block characterisation at each corner | `model/characterise.py`, `benches/model/` | `model` |
 | Real-number model and spectrum | `model/modulator.sv`, `model/run_model.py`, `model/spectrum.py` | `model` |
 | Model against transistors at typical | `benches/agreement.py` | `agreement` |
+| Class-AB DC transfer of each SVMA, outputs held at VCM | `benches/svma_peak.inc`, `benches/svma1_peak.sp`, `benches/svma2_peak.sp`, `benches/peak.py` | `svma1_peak`, `svma2_peak` |
+| Balance of the drawn first integrator's extraction | `layout/symmetry.py` | `make symmetry`, outside CI |
 | Loop fit of the integrator updates against the model | `benches/modulator_sine.sp`, `benches/loopfit.py`, `loopfit/loopfit.toml` | `modulator_sine`, outside CI |
 | Sinc3 decimator, bench, reset test | `rtl/sinc3_decimator.sv`, `benches/decimator_tb.sv`, `benches/decimator_reset_tb.sv` | `decimator`, `decimator_reset` |
 | Decimator through the stock OpenROAD flow | `flow/decimator/`, `benches/decimator.py` | `decimator_flow` |
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
 (`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
-(`make crossings` on a clean clone of 0bda349). One case there is listed
-and not mended: the first integrator misses the settling limit at slow_hot
-and 1.32 V (0.072 %).
+(`make crossings` on the tree of 8786f74), with no case open: the first
+integrator's settling at slow_hot and 1.32 V, which missed at 0.072 % before
+SVMA1's PMOS source was held while off, reads 0.0150 % and is now a row.
+
+Both SVMAs are class-AB amplifiers whose peak output current, with the
+outputs held at VCM, reaches 1.43 to 1.49 (SVMA1) and 1.47 to 1.48 (SVMA2)
+times the tail that feeds the mirror in the CI run of ee48faa, eq. 3.48 of the thesis cited in the
+datasheet for kz = kb = 1 (0.57 to 0.71 before the repair); the curve is in
+datasheet Section 4 (doc/svma1_class_ab.png). The aim of three times the
+tail and a supply current of about 10 uA are missed and stand in
+`signoff/pending` (design notes, Section 1.9). The drawn first integrator's
+two halves are mirror images, and `make symmetry` prints the balance of its
+extraction (datasheet Section 9, doc/symmetry.rst).
 
 The single-thread CPU time of one whole-modulator run is given below, for
 each step control that the deck has had.
@@ -140,12 +155,14 @@ The CPU time of the whole clean-clone run of `.ci/run` is given below.
 | 0213e61 | SIGNOFF PASS, both configurations | 14,669 s (14,603 s user, 66 s system) | 4,612 s |
 | 73e310b | SIGNOFF PASS, both configurations | 17,178 s (17,110 s user, 68 s system) | 5,818 s |
 | f310196 (records only since 73e310b) | SIGNOFF PASS, both configurations | 15,947 s (15,885 s user, 63 s system) | 2,724 s |
+| ee48faa (class-AB repair, symmetric first integrator) | SIGNOFF PASS, both configurations | 16,425 s (16,367 s user, 59 s system) | 3,257 s |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
 cores: in the run of 0213e61, 9 to 14 other ngspice runs; in the run of
 73e310b, 8 to 14 other ngspice runs, for its last 24 minutes at the lowest
 priority of their scheduling groups; the run of f310196 had the machine to
-itself. An earlier clean-clone run of
+itself, and that of ee48faa shared it with the two one-thread sine runs of
+`make loopfit`. An earlier clean-clone run of
 73e310b beside about 11 other runs at the same priority failed the first
 integrator's configuration when `int1_settle` passed its 30-minute time-out,
 and was stopped. The runs up to 4344379 were made on the machine of that
@@ -166,7 +183,7 @@ planted faults, the decimator's flow and the first integrator's own
 configuration took the rest. The aim of 180 s for one run is missed, and so are
 the aims of 8,000 s of CPU and 30 minutes for the whole CI run and its
 limit of 12,000 s, which stands in `signoff/pending` with the figure of
-f310196. The
+ee48faa. The
 cause of the run time, a Newton runaway in the kit's PSP model at clock
 events, is in the design notes, Section 2.7, and the step control that
 confines the grid to those events, with its nine recorded attempts, in
