@@ -142,10 +142,10 @@ that its own bench characterised at the same corner from the same netlists.
 The class-AB transfer of SVMA1 with its outputs held at VCM is shown below
 (``svma1_peak`` at typical, extracted SVMA1, ``signoff sim`` on 3ff0c06 and
 on 015ffb2 before the repair, drawn by ``doc/class_ab_plot.py``). Each half
-of the curve is divided by the tail that feeds its mirror. The peak reaches
-eq. 3.48 of 'Low-power high-resolution CMOS switched-capacitor delta-sigma
-ADCs' (Section 3.3), 1.5 times the tail for kz = kb = 1, at every corner
-(rows ``svma1_class_ab`` and ``svma2_class_ab`` above). Note that
+of the curve is divided by the tail that feeds its mirror. At every corner
+the peak comes within 5 % of eq. 3.48 of 'Low-power high-resolution CMOS
+switched-capacitor delta-sigma ADCs' (Section 3.3), 1.5 times the tail for
+kz = kb = 1 (rows ``svma1_class_ab`` and ``svma2_class_ab`` above). Note that
 ``int1_settle`` reads the amplifier's current at its output pins, so its
 wake-up peak leaves out the current into SVMA1's own 1.9 pF load.
 
@@ -331,11 +331,13 @@ the negative side on the left: every device, stub, track, trunk and spine
 has its image on the other side with the nets exchanged. SVMA1's input pairs
 and mirrors are interdigitated with end dummies in orders that are their own
 mirror images, and its single bias and CMFB devices sit in rows of their own
-on the axis. Where the tracks of a pair must cross between the halves, they
+on the axis. SVMA1's two load capacitors, across its outputs with their
+plates swapped, are a mirrored pair beside its CMFB capacitors. Where the
+tracks of a pair must cross between the halves, they
 exchange levels at the axis, with a grounded shield between them elsewhere.
 In the strip, the clocks of NMOS gates lie at the foot of the track band and
 those of PMOS gates at its head, so that no clock track runs beside an input
-or a virtual ground. The cell measures 273.8 um by 407.6 um. It passes the
+or a virtual ground. The cell measures 273.8 um by 422.6 um. It passes the
 kit's DRC with no error and LVS in ``signoff/int1.toml``, and its extracted
 netlist is simulated at every corner.
 

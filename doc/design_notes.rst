@@ -130,8 +130,8 @@ schematic). Every mirror device
 has twice its unit count, which keeps the composite in moderate inversion at
 the peak. The cascodes are as wide as MG rather than MG/2, so that their own
 gate-source voltage rises little at the peak. SVMA1 now reads 1.43 to 1.49
-and SVMA2 1.47 to 1.48 (datasheet, Section 4), which is eq. 3.48 for their kz
-and kb.
+and SVMA2 1.47 to 1.48 (datasheet, Section 4), within 5 % of eq. 3.48 for
+their kz and kb.
 
 The wider mirrors raise the amplifier's differential gain at rest, which
 widened the noise bandwidth and lowered the margin: on the schematics, with

@@ -303,8 +303,8 @@ below. Status figures name their runs.
        and 97 minutes for 73e310b on shared cores), against the limit of
        12,000 s, which stands in
        ``signoff/pending`` (README, Section 4; design notes, Section 2.15);
-       the clean-clone CI run of ee48faa, after the class-AB repair, took
-       16,425 s beside two one-thread runs
+       the clean-clone CI run of 83be621, after the class-AB repair, took
+       16,622 s with the machine otherwise idle
    * - E5
      - The clock generator's bench stops with 'timestep too small' at ss MOS
        with bcs passives.

@@ -79,7 +79,8 @@ The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
 each corner and over the mismatch samples, written by `doc/results.py` from
 one sign-off run and naming that run. In the clean-clone run of `.ci/run` on
 commit ee48faa both configurations ended SIGNOFF PASS, with the four
-planted faults caught; the pending list holds the CI run's own CPU time
+planted faults caught (the run of 83be621, whose changes are records only,
+repeated every figure); the pending list holds the CI run's own CPU time
 (below) and two aims of the class-AB repair, the peak current and the
 supply current (design notes, Section 1.9). Its main figures are listed below. The first integrator (`svma1` and
 `int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
@@ -121,19 +122,20 @@ The other parts are listed below with where they live.
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
 (`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
-(`make crossings` on the tree of 8786f74), with no case open: the first
+(`make crossings` on the tree of 8786f74), with no case open. The first
 integrator's settling at slow_hot and 1.32 V, which missed at 0.072 % before
 SVMA1's PMOS source was held while off, reads 0.0150 % and is now a row.
 
-Both SVMAs are class-AB amplifiers whose peak output current, with the
-outputs held at VCM, reaches 1.43 to 1.49 (SVMA1) and 1.47 to 1.48 (SVMA2)
-times the tail that feeds the mirror in the CI run of ee48faa, eq. 3.48 of the thesis cited in the
-datasheet for kz = kb = 1 (0.57 to 0.71 before the repair); the curve is in
-datasheet Section 4 (doc/svma1_class_ab.png). The aim of three times the
-tail and a supply current of about 10 uA are missed and stand in
-`signoff/pending` (design notes, Section 1.9). The drawn first integrator's
-two halves are mirror images, and `make symmetry` prints the balance of its
-extraction (datasheet Section 9, doc/symmetry.rst).
+Both SVMAs are class-AB amplifiers. With the outputs held at VCM, their peak
+output current in the CI run of ee48faa is 1.43 to 1.49 (SVMA1) and 1.47 to
+1.48 (SVMA2) times the tail that feeds the mirror, within 5 % of eq. 3.48 of
+the thesis cited in the datasheet for kz = kb = 1, against 0.57 to 0.71
+before the repair. The curve is in datasheet Section 4
+(doc/svma1_class_ab.png). The aim of three times the tail and a supply
+current of about 10 uA are missed and stand in `signoff/pending` (design
+notes, Section 1.9). The drawn first integrator's two halves are mirror
+images, and `make symmetry` prints the balance of its extraction (datasheet
+Section 9, doc/symmetry.rst).
 
 The single-thread CPU time of one whole-modulator run is given below, for
 each step control that the deck has had.
@@ -156,13 +158,14 @@ The CPU time of the whole clean-clone run of `.ci/run` is given below.
 | 73e310b | SIGNOFF PASS, both configurations | 17,178 s (17,110 s user, 68 s system) | 5,818 s |
 | f310196 (records only since 73e310b) | SIGNOFF PASS, both configurations | 15,947 s (15,885 s user, 63 s system) | 2,724 s |
 | ee48faa (class-AB repair, symmetric first integrator) | SIGNOFF PASS, both configurations | 16,425 s (16,367 s user, 59 s system) | 3,257 s |
+| 83be621 (records only since ee48faa) | SIGNOFF PASS, both configurations | 16,622 s (16,560 s user, 62 s system) | 2,921 s |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
 cores: in the run of 0213e61, 9 to 14 other ngspice runs; in the run of
 73e310b, 8 to 14 other ngspice runs, for its last 24 minutes at the lowest
 priority of their scheduling groups; the run of f310196 had the machine to
-itself, and that of ee48faa shared it with the two one-thread sine runs of
-`make loopfit`. An earlier clean-clone run of
+itself, that of ee48faa shared it with the two one-thread sine runs of
+`make loopfit`, and that of 83be621 had it to itself. An earlier clean-clone run of
 73e310b beside about 11 other runs at the same priority failed the first
 integrator's configuration when `int1_settle` passed its 30-minute time-out,
 and was stopped. The runs up to 4344379 were made on the machine of that
@@ -183,7 +186,7 @@ planted faults, the decimator's flow and the first integrator's own
 configuration took the rest. The aim of 180 s for one run is missed, and so are
 the aims of 8,000 s of CPU and 30 minutes for the whole CI run and its
 limit of 12,000 s, which stands in `signoff/pending` with the figure of
-ee48faa. The
+83be621. The
 cause of the run time, a Newton runaway in the kit's PSP model at clock
 events, is in the design notes, Section 2.7, and the step control that
 confines the grid to those events, with its nine recorded attempts, in
