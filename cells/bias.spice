@@ -17,9 +17,9 @@ xmn1   vbp    VBN    VSS    VSS    sg13_lv_nmos  w=1.5u   l=2u     ng=3   $ 1 uA
 xmp0   vbp    vbp    VDD    VDD    sg13_lv_pmos  w=9u     l=1u     ng=3   $ three PMOS tail units
 
 * ---------------------------------------------------------------- NMOS cascode gate
-* Series association of mirror units. Eight in series leave the output composite
-* of each mirror about 0.2 V at rest, so that it stays saturated at the class-AB
-* peak; with five it fell into triode as the current rose.
+* Series association of mirror units. Eight in series leave 0.23 to 0.31 V
+* across the output composite of each mirror at rest, so that it stays saturated
+* at the class-AB peak. With five it fell into triode as the current rose.
 xmp1   VCASN  vbp    VDD    VDD    sg13_lv_pmos  w=9u     l=1u     ng=3   $ 1 uA
 xma1   VCASN  VCASN  na1    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1   $ NMOS mirror unit
 xma2   na1    VCASN  na2    VSS    sg13_lv_nmos  w=1u     l=3u     ng=1

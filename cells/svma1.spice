@@ -73,7 +73,7 @@ xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
 * The mirrors' larger gain at rest widens the noise bandwidth and brings their
 * pole closer to the loop's crossover, so the differential load is raised by
 * 3.75 pF a side. Two capacitors across the outputs, with their plates swapped,
-* load the common mode with neither plate's parasitic.
+* leave the common mode unloaded and give both outputs the same plate parasitics.
 xclp   OUTP   OUTN   cap_cmim      w=25u     l=25u    mm_ok=1         $ 0.94 pF
 xcln   OUTN   OUTP   cap_cmim      w=25u     l=25u    mm_ok=1
 
