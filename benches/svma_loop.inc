@@ -3,8 +3,12 @@
 * Loop-gain bench body shared by both SVMAs
 * ------------------------------------------------------------------------------
 
-* The deck sets wci and wcs (Ci and Cs), lri and lrs (their 20 us resistors) and
-* places the two amplifier copies xa and xb.
+* The deck places the two amplifier copies xa and xb, copy A's integrator network
+* (the integrator's own switches and capacitors, held in the phase in which the
+* amplifier is on, between vgpa, vgna, outpa and outna) and each copy's next
+* stage as the modulator wires it. It sets wci and wcs (Ci and Cs of copy B's
+* network) and lri and lrs (the 20 us resistors of copy A). The post script
+* loop.py reads the return ratio from the two injections.
 
 * ---------------------------------------------------------------- supplies
 vsup   vdd    0      {vdd}
@@ -21,21 +25,18 @@ rlo    lo     0      1k
 
 * ---------------------------------------------------------------- copy A: small signal
 * The integrator's capacitors have no DC path, so kit resistors with RC of 20 us
-* are placed across Ci and Cs. The CMFB node gets the DC that its capacitors
+* are placed across Ci and Cs of copy A. The CMFB node gets the DC that its capacitors
 * hold, Vcmfb0 + Vocm - VCM, through a 20 MOhm resistor.
 xba    vdd    0      ibiasa vbna   vcasna vcaspa bias
 
+* Two injections at each gate: the source in series (network side +) and a
+* current into the gate node, its own zero-volt source reading it.
 vxp    vgpa   inpa   dc 0   ac 0.5
 vxn    vgna   inna   dc 0   ac 0.5  180
-
-xcip   vgna   outpa  cap_cmim      w={wci}    l={wci}   mm_ok=1
-xcin   vgpa   outna  cap_cmim      w={wci}    l={wci}   mm_ok=1
-xcsp   vgpa   vcm    cap_cmim      w={wcs}    l={wcs}   mm_ok=1
-xcsn   vgna   vcm    cap_cmim      w={wcs}    l={wcs}   mm_ok=1
-xclp   outpa  0      cap_cmim      w=25.8u   l=25.8u  mm_ok=1
-xcln   outna  0      cap_cmim      w=25.8u   l=25.8u  mm_ok=1
-xcwp   vgpa   0      cparasitic    c=20f
-xcwn   vgna   0      cparasitic    c=20f
+ixp    0      jxp    dc 0   ac 0    0
+ixn    0      jxn    dc 0   ac 0    180
+vjp    jxp    inpa   dc 0
+vjn    jxn    inna   dc 0
 
 xrip   vgna   qip    qip    rhigh  w=0.5u    l={lri}
 xrin   vgpa   qin    qin    rhigh  w=0.5u    l={lri}
@@ -65,7 +66,7 @@ vxc    xc0    0      dc 0   ac 0
 cxc    xc0    xa.xcm.cm  1
 
 * ---------------------------------------------------------------- copy B: switched reference
-* The same load without resistors, reset, off for one half-cycle and on for one.
+* The same network without resistors, reset, off for one half-cycle and on for one.
 xbb    vdd    0      ibiasb vbnb   vcasnb vcaspb bias
 von    on0    0      pwl(0 0 2u 0 2.002u {vdd})
 ron    on0    onb1   1k
@@ -76,8 +77,6 @@ xcipb  vgnb   outpb  cap_cmim      w={wci}    l={wci}   mm_ok=1
 xcinb  vgpb   outnb  cap_cmim      w={wci}    l={wci}   mm_ok=1
 xcspb  vgpb   vcm    cap_cmim      w={wcs}    l={wcs}   mm_ok=1
 xcsnb  vgnb   vcm    cap_cmim      w={wcs}    l={wcs}   mm_ok=1
-xclpb  outpb  0      cap_cmim      w=25.8u   l=25.8u  mm_ok=1
-xclnb  outnb  0      cap_cmim      w=25.8u   l=25.8u  mm_ok=1
 xcwpb  vgpb   0      cparasitic    c=20f
 xcwnb  vgnb   0      cparasitic    c=20f
 
@@ -114,35 +113,43 @@ alter vchg dc = $&charge_mv * 1e-3
 op
 set opplot = $curplot
 
+* Voltage injection, then current injection, into one record
 ac dec 40 1k 1g
-let tdm = -(v(vgpa) - v(vgna)) / (v(inpa) - v(inna))
-let tdm_db = db(tdm)
-let tdm_ph = 180 / pi * cph(tdm)
-meas ac ugf_dm when tdm_db=0 fall=1
-meas ac ph_dm find tdm_ph at=ugf_dm
-* The phase is wrapped into (-360, 0] before the margin is read, since cph
-* can carry a loop's phase a full turn up (253 deg read as a margin of 433).
-let ph_dm_wrap = ph_dm - 360 * ceil(ph_dm / 360)
-let pm_dm_deg = 180 + ph_dm_wrap
-let ugf_mhz = ugf_dm / 1e6
-set dmplot = $curplot
+let vnet = v(vgpa) - v(vgna)
+let vgate = v(inpa) - v(inna)
+set vplot = $curplot
 
 alter vxp ac = 0
 alter vxn ac = 0
+alter ixp ac = 0.5
+alter ixn ac = 0.5
+ac dec 40 1k 1g
+let inet = -(i(vxp) - i(vxn))
+let iinj = i(vjp) - i(vjn)
+let v_net_re = real({$vplot}.vnet)
+let v_net_im = imag({$vplot}.vnet)
+let v_gate_re = real({$vplot}.vgate)
+let v_gate_im = imag({$vplot}.vgate)
+let i_net_re = real(inet)
+let i_net_im = imag(inet)
+let i_inj_re = real(iinj)
+let i_inj_im = imag(iinj)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.txt v_net_re v_net_im v_gate_re v_gate_im i_net_re i_net_im i_inj_re i_inj_im
+
+* Common-mode loop, opened at the CMFB node
+alter ixp ac = 0
+alter ixn ac = 0
 alter vxc ac = 1
 ac dec 40 1k 1g
-let tcm = -(v(outpa) + v(outna)) / 2 / v(xa.xcm.cm)
-let tcm_db = db(tcm)
-let tcm_ph = 180 / pi * cph(tcm)
-meas ac ugf_cm when tcm_db=0 fall=1
-meas ac ph_cm find tcm_ph at=ugf_cm
-let ph_cm_wrap = ph_cm - 360 * ceil(ph_cm / 360)
-let pm_cm_deg = 180 + ph_cm_wrap
-let pm_dm_deg = {$dmplot}.pm_dm_deg
-* A margin outside 0 to 180 deg takes pm_deg 1000 deg down, so the row fails.
-let pm_outside = (pm_dm_deg lt 0) + (pm_dm_deg gt 180) + (pm_cm_deg lt 0) + (pm_cm_deg gt 180)
-let pm_deg = min(pm_dm_deg, pm_cm_deg) - 1000 * (pm_outside gt 0)
-set cmplot = $curplot
+let vcmout = (v(outpa) + v(outna)) / 2
+let vcmin = v(xa.xcm.cm)
+let v_cmout_re = real(vcmout)
+let v_cmout_im = imag(vcmout)
+let v_cmin_re = real(vcmin)
+let v_cmin_im = imag(vcmin)
+wrdata loop_cm.txt v_cmout_re v_cmout_im v_cmin_re v_cmin_im
 
 let tail_tr = {$tranplot}.tail_tr
 let vgp_tr = {$tranplot}.vgp_tr
@@ -152,13 +159,7 @@ let tail_op = {$opplot}.v(xa.tail)
 let vgp_op = {$opplot}.v(vgpa)
 let vgn_op = {$opplot}.v(vgna)
 let op_diff_mv = 1000 * max(max(abs(tail_tr - tail_op), abs(vgp_tr - vgp_op)), abs(vgn_tr - vgn_op))
-
-let ugf_mhz = {$dmplot}.ugf_mhz
-let pm_dm_deg = {$dmplot}.pm_dm_deg
-let pm_cm_deg = {$cmplot}.pm_cm_deg
-let pm_deg = {$cmplot}.pm_deg
-let pm_outside = {$cmplot}.pm_outside
-print ugf_mhz pm_dm_deg pm_cm_deg pm_deg pm_outside op_diff_mv charge_mv
+print op_diff_mv charge_mv
 print tail_op tail_tr vgp_op vgp_tr vgn_op vgn_tr
 quit
 .endc
