@@ -207,6 +207,50 @@ the model's SNDR to 61.2 dB and its SFDR to 61.4 dB at slow_cold, so the two
 faults swapped rows. Both were run with ``signoff sim`` on patched copies
 of 3ff0c06.
 
+1.13 SVMA1's phase margin read high by its loop bench
+-----------------------------------------------------
+
+``svma1_loop`` took the return ratio from one voltage source in series with
+each input gate and loaded each output with 1 pF to VSS. That voltage ratio
+is the return ratio only where the impedance into the gate is far above the
+network's, and SVMA1's input pairs (80 um by 2 um NMOS and 186 um by 2 um
+PMOS a side) have a gate capacitance that is not small against Ci1 and Cs1.
+The bench printed 51.1 to 54.5 deg (CI run of ee48faa). With the return
+ratio from a voltage and a current injection, int1_sc as the network and the
+next stage on the outputs (``svma1_loop`` of a8156bf, extracted SVMA1 and
+int1_sc), SVMA1 read 45.7, 52.9, 51.9 and 43.1 deg at typical, slow_cold,
+slow_hot and fast_hot, and 41.1 deg at fast_hot and -20 C, against the 45 deg
+of ``svma1_stability``; the voltage ratio alone read about 10 deg more on the
+same runs. SVMA2 read 67.1 and 63.2 deg at typical and fast_hot, against
+73.0 and 71.7 deg from the old bench.
+
+The loop's non-dominant poles sat too close to its crossover of 1.7 MHz at
+fast_hot (which nodes set them was not examined). The load across
+SVMA1's outputs was raised, which lowers the crossover. On the schematics,
+at fast_hot and -20 C with the new bench, two capacitors of 0.94 pF read
+42.9 deg, of 1.41 pF 47.8 deg, of 1.64 pF 49.9 deg and of 1.88 pF 51.8 deg
+(copies of the cell, not kept). Two capacitors of 1.88 pF, as much
+differential load as 7.5 pF a side, were drawn and extracted; the first
+attempt met the row. On the extracted SVMA1 ``svma1_loop`` reads 54.3,
+61.5, 59.6 and 52.0 deg at typical, slow_cold, slow_hot and fast_hot, and
+49.8 to 57.9 deg at the five crossings (``signoff sim`` on the tree of the
+repair before it was committed). The worst crossing, fast and cold at
+1.32 V, is now a row of its own (``svma1_stability_cold``). On the same tree ``int1_settle`` reads
+0.0025, 0.0006, 0.0117 and 0.0059 % at typical, slow_cold, slow_hot and
+fast_hot (0.0050, 0.0009, 0.0087 and 0.0108 % in the CI run of ee48faa) and
+0.0092 % at slow_hot and 1.32 V (0.0150 %), and the whole-modulator run at
+slow_cold and +0.5 FS passed every decision row.
+The thermal noise entry at slow_hot went from -97.56 to -99.74 dBFS, and
+the class-AB peak, the gain and the supply current are unchanged. The int1
+cell grew from 422.6 to 433.0 um in height.
+
+With ffsum on the switched copy of ``svma2_loop`` as well as on the
+small-signal copy, the operating point after the charge step was lost at
+ss MOS with bcs passives, 1.08 V and -20 C (gmin and source stepping failed,
+and the transient fallback found a point 143 mV away). The switched copy of
+SVMA2 now carries its wire loads alone; there the charge step read 6.4997 mV
+with ffsum and 6.5016 mV without.
+
 2. Benches and simulator
 ========================
 

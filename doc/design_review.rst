@@ -221,7 +221,7 @@ are listed below. Status figures name their runs.
        against the bench.
      - fixed at slow_hot: -96.2 dBFS thermal and -96.3 dBFS flicker on the extracted SVMA1; flicker budget within 0.9 dB of the bench, thermal budget 1.2 dB optimistic (a listed miss in ``tests/test_budget.py``); thermal -95.1 dBFS at fast_hot, not a row
 
-5. Review of the drawn first integrator, the model and the decimator (E1 to E10)
+5. Review of the drawn first integrator, the model and the decimator (E1 to E11)
 ================================================================================
 
 The landing with the drawn first integrator, the model and the decimator was
@@ -252,7 +252,7 @@ below. Status figures name their runs.
        I_max = (1 + kz/2) kb I_tail, and the wake-up recovery in
        ``int1_settle``.
      - fixed at kz = 1, aim missed: eight-unit cascode-gate stacks, mirror
-       units doubled, cascodes as wide as MG and 1.9 pF across SVMA1's
+       units doubled, cascodes as wide as MG and a load across SVMA1's
        outputs; ``svma1_peak`` reads 1.43 to 1.49 times the tail and
        ``svma2_peak`` 1.47 to 1.48 over the four corners (0.57 to 0.63 and
        0.65 to 0.71 on 015ffb2), against 1.5 from eq. 3.48, and both are
@@ -412,3 +412,9 @@ below. Status figures name their runs.
        completed with no stop and no fault; the CPU aims and the limit of
        12,000 s are missed (E4). The note is written (design notes,
        Section 2.15).
+   * - E11
+     - The loop bench read SVMA1's margin 10 deg high; 43.1 deg at fast_hot.
+     - row
+     - Two-injection bench, real load; 3.8 pF across SVMA1's outputs.
+     - ``svma1_loop``, ``svma2_loop``, crossings.
+     - fixed: at least 49.8 deg (design notes, Section 1.13).

@@ -114,6 +114,7 @@ The other parts are listed below with where they live.
 | Block characterisation at each corner | `model/characterise.py`, `benches/model/` | `model` |
 | Real-number model and spectrum | `model/modulator.sv`, `model/run_model.py`, `model/spectrum.py` | `model` |
 | Model against transistors at typical | `benches/agreement.py` | `agreement` |
+| Loop gain of each SVMA in its integrator: the return ratio from a voltage and a current injection at the input gates, with the integrator's own cell as the network and the next stage on the outputs as the modulator wires it | `benches/svma_loop.inc`, `benches/svma1_loop.sp`, `benches/svma2_loop.sp`, `benches/loop.py` | `svma1_loop`, `svma2_loop` |
 | Class-AB DC transfer of each SVMA, outputs held at VCM | `benches/svma_peak.inc`, `benches/svma1_peak.sp`, `benches/svma2_peak.sp`, `benches/peak.py` | `svma1_peak`, `svma2_peak` |
 | Balance of the drawn first integrator's extraction | `layout/symmetry.py` | `make symmetry`, outside CI |
 | Loop fit of the integrator updates against the model | `benches/modulator_sine.sp`, `benches/loopfit.py`, `loopfit/loopfit.toml` | `modulator_sine`, outside CI |
