@@ -123,7 +123,7 @@ The other parts are listed below with where they live.
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
 (`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
-(`make crossings` on the tree of 8786f74), with no case open. The first
+(`make crossings` on the tree of 6b0926c), with no case open. The first
 integrator's settling at slow_hot and 1.32 V, which missed at 0.072 % before
 SVMA1's PMOS source was held while off, reads 0.0150 % and is now a row.
 
