@@ -225,24 +225,40 @@ same runs. SVMA2 read 67.1 and 63.2 deg at typical and fast_hot, against
 73.0 and 71.7 deg from the old bench.
 
 The loop's non-dominant poles sat too close to its crossover of 1.7 MHz at
-fast_hot (which nodes set them was not examined). The load across
-SVMA1's outputs was raised, which lowers the crossover. On the schematics,
-at fast_hot and -20 C with the new bench, two capacitors of 0.94 pF read
+fast_hot (which nodes set them was not examined). The load across SVMA1's
+outputs was raised, which lowers the crossover. On the schematics, at
+fast_hot and -20 C with the new bench, two capacitors of 0.94 pF read
 42.9 deg, of 1.41 pF 47.8 deg, of 1.64 pF 49.9 deg and of 1.88 pF 51.8 deg
-(copies of the cell, not kept). Two capacitors of 1.88 pF, as much
-differential load as 7.5 pF a side, were drawn and extracted; the first
-attempt met the row. On the extracted SVMA1 ``svma1_loop`` reads 54.3,
-61.5, 59.6 and 52.0 deg at typical, slow_cold, slow_hot and fast_hot, and
-49.8 to 57.9 deg at the five crossings (``signoff sim`` on the tree of the
-repair before it was committed). The worst crossing, fast and cold at
-1.32 V, is now a row of its own (``svma1_stability_cold``). On the same tree ``int1_settle`` reads
-0.0025, 0.0006, 0.0117 and 0.0059 % at typical, slow_cold, slow_hot and
-fast_hot (0.0050, 0.0009, 0.0087 and 0.0108 % in the CI run of ee48faa) and
-0.0092 % at slow_hot and 1.32 V (0.0150 %), and the whole-modulator run at
-slow_cold and +0.5 FS passed every decision row.
-The thermal noise entry at slow_hot went from -97.56 to -99.74 dBFS, and
-the class-AB peak, the gain and the supply current are unchanged. The int1
-cell grew from 422.6 to 433.0 um in height.
+(copies of the cell, not kept).
+
+*Attempt 1, 1.88 pF* (6b0926c), drawn and extracted: ``svma1_loop`` read
+54.3, 61.5, 59.6 and 52.0 deg at typical, slow_cold, slow_hot and fast_hot
+and 49.8 to 57.9 deg at the five crossings, and every block row held. In
+its clean-clone CI run the whole-modulator run of mismatch sample 4 at
+typical stopped with 'timestep too small' at 127.117 us, 23.5 ns after a
+rising CLK edge (node ``vcm`` named, as in Section 2.7), and the same deck
+rerun by hand stopped at the same point. The planted fault
+``bias_diode_width`` no longer failed ``model_sndr``: at slow_cold the held
+step of its settling table started from -0.0964 V, short of half its
+nominal -0.2 V, so the characterisation refused the record and the row
+could not be judged. That CI run took 17,960 s of CPU.
+
+*Attempt 2, 1.64 pF* (as much differential load as 6.6 pF a side), kept.
+The stopped deck, with its two load capacitors set to 1.64 pF and to
+1.41 pF in the extracted netlist, completed, and with the fault the model
+reads 50.6 dB at slow_cold, so ``bias_diode_width`` fails ``model_sndr``
+again (half-current ``bias_diode_double`` reads 78.1, 80.9, 72.0 and
+81.1 dB at slow_cold, typical, slow_hot and fast_hot, and stays on
+``int1_settling``). With ``signoff sim`` on the extracted cells, before
+commit, ``svma1_loop`` reads 52.4, 59.7, 57.9 and 50.0 deg at typical,
+slow_cold, slow_hot and fast_hot and 47.8 deg at fast_hot and -20 C, and
+``int1_settle`` 0.0048, 0.0009, 0.0079 and 0.0100 % (0.0050, 0.0009,
+0.0087 and 0.0108 % in the CI run of ee48faa) and 0.0138 % at slow_hot and
+1.32 V (0.0150 %). The thermal noise entry at slow_hot reads -99.26 dBFS
+(-97.56 dBFS before) and the flicker entry -97.42 dBFS. The class-AB peak,
+the gain and the supply current do not depend on the load. The worst crossing, fast and cold at 1.32 V, is
+now a row of its own (``svma1_stability_cold``). The int1 cell grew from
+422.6 to 430.6 um in height.
 
 With ffsum on the switched copy of ``svma2_loop`` as well as on the
 small-signal copy, the operating point after the charge step was lost at
