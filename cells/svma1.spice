@@ -71,13 +71,13 @@ xmc2n  OUTN   VCASN  ynn    VSS    sg13_lv_nmos  w=5.6u   l=4.2u   ng=4
 
 * ---------------------------------------------------------------- load
 * The loop's non-dominant poles lie close to its crossover, so the differential
-* load is raised by 6.6 pF a side. That takes the crossover low enough for 45 deg
+* load is raised by 5.6 pF a side. That takes the crossover low enough for 45 deg
 * of phase margin at fast and cold, 1.32 V, with the next stage on the outputs,
 * and lowers the noise bandwidth. Two capacitors across the outputs, with their
 * plates swapped, leave the common mode unloaded and give both outputs the same
 * plate parasitics.
-xclp   OUTP   OUTN   cap_cmim      w=33u     l=33u    mm_ok=1         $ 1.64 pF
-xcln   OUTN   OUTP   cap_cmim      w=33u     l=33u    mm_ok=1
+xclp   OUTP   OUTN   cap_cmim      w=30.6u   l=30.6u  mm_ok=1         $ 1.41 pF
+xcln   OUTN   OUTP   cap_cmim      w=30.6u   l=30.6u  mm_ok=1
 
 * ---------------------------------------------------------------- output reset
 * Transmission gates, since VCM is mid-rail. They hold the outputs at VCM while off.
