@@ -12,7 +12,7 @@ lilac-delta: crossings
 
 Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, by ``make crossings`` with
-``crossings/crossings.toml``, on the tree of commit 6b0926c. The runs used
+``crossings/crossings.toml``, on the tree of commit 18bda4b. The runs used
 the extracted ``svma1`` and ``int1_sc`` and the schematics of every other
 block, without mismatch. Fast and cold at 1.32 V is the ``fast_hot`` corner
 at -20 C, fast and hot at 1.08 V is ``fast_hot`` at 1.08 V, and slow and hot
@@ -57,11 +57,11 @@ outputs are under build/crossings/ of that tree.
      - 1.443
      - 1.485
    * - ``svma1_loop`` least margin (at least 45 deg)
-     - 49.8 deg
-     - 53.6 deg
-     - 56.6 deg
-     - 55.5 deg
-     - 57.9 deg
+     - 45.8 deg
+     - 49.6 deg
+     - 52.6 deg
+     - 51.4 deg
+     - 54.2 deg
    * - ``svma2_peak`` class-AB peak over the tail (at least 1.3)
      - 1.476
      - 1.488
@@ -75,11 +75,11 @@ outputs are under build/crossings/ of that tree.
      - 66.6 deg
      - 65.0 deg
    * - ``int1_settle`` settling error (at most 0.05 %)
-     - 0.0011 %
-     - 0.0079 %
-     - 0.0092 %
-     - 0.0093 %
-     - 0.0011 %
+     - 0.0013 %
+     - 0.0121 %
+     - 0.0059 %
+     - 0.0065 %
+     - 0.0012 %
    * - ``ffsum`` ratios y1/u and y2/u (5 and 10)
      - 4.96, 9.90
      - 4.96, 9.90
@@ -122,12 +122,12 @@ ran with a 10 ns step limit (design notes, Section 2.16).
 
 No case is open. The first integrator's settling at slow_hot and 1.32 V,
 which missed at 0.072 % in the record of 0bda349 because the PMOS pair's
-source floated while SVMA1 was off (design review, E2), reads 0.0092 % with
+source floated while SVMA1 was off (design review, E2), reads 0.0059 % with
 that node held (design notes, Section 1.10), and is a row of the sign-off
 configuration (``int1_settling_high_supply``). SVMA1's margin fast and cold
 at 1.32 V, which missed at 41.1 deg once the loop bench read the return
 ratio from two injections with the next stage on the outputs (design notes,
-Section 1.13), reads 49.8 deg with the larger load and is a row as well
+Section 1.13), reads 45.8 deg with the larger load and is a row as well
 (``svma1_stability_cold``). ``svma2_loop`` at ss MOS with bcs passives,
 which lost its operating point with ffsum on both copies of the amplifier,
 completes with ffsum on the small-signal copy alone.

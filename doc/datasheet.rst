@@ -147,7 +147,7 @@ the peak comes within 5 % of eq. 3.48 of 'Low-power high-resolution CMOS
 switched-capacitor delta-sigma ADCs' (Section 3.3), 1.5 times the tail for
 kz = kb = 1 (rows ``svma1_class_ab`` and ``svma2_class_ab`` above). Note that
 ``int1_settle`` reads the amplifier's current at its output pins, so its
-wake-up peak leaves out the current into the two 1.64 pF capacitors across
+wake-up peak leaves out the current into the two 1.41 pF capacitors across
 SVMA1's outputs.
 
 .. image:: svma1_class_ab.png
@@ -338,7 +338,7 @@ tracks of a pair must cross between the halves, they
 exchange levels at the axis, with a grounded shield between them elsewhere.
 In the strip, the clocks of NMOS gates lie at the foot of the track band and
 those of PMOS gates at its head, so that no clock track runs beside an input
-or a virtual ground. The cell measures 273.8 um by 430.6 um. It passes the
+or a virtual ground. The cell measures 273.8 um by 428.2 um. It passes the
 kit's DRC with no error and LVS in ``signoff/int1.toml``, and its extracted
 netlist is simulated at every corner.
 

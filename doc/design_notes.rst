@@ -243,22 +243,35 @@ step of its settling table started from -0.0964 V, short of half its
 nominal -0.2 V, so the characterisation refused the record and the row
 could not be judged. That CI run took 17,960 s of CPU.
 
-*Attempt 2, 1.64 pF* (as much differential load as 6.6 pF a side), kept.
-The stopped deck, with its two load capacitors set to 1.64 pF and to
+*Attempt 2, 1.64 pF* (df77de9, as much differential load as 6.6 pF a
+side). The stopped deck, with its two load capacitors set to 1.64 pF and to
 1.41 pF in the extracted netlist, completed, and with the fault the model
-reads 50.6 dB at slow_cold, so ``bias_diode_width`` fails ``model_sndr``
-again (half-current ``bias_diode_double`` reads 78.1, 80.9, 72.0 and
+read 50.6 dB at slow_cold, so ``bias_diode_width`` failed ``model_sndr``
+again (half-current ``bias_diode_double`` read 78.1, 80.9, 72.0 and
 81.1 dB at slow_cold, typical, slow_hot and fast_hot, and stays on
-``int1_settling``). With ``signoff sim`` on the extracted cells, before
-commit, ``svma1_loop`` reads 52.4, 59.7, 57.9 and 50.0 deg at typical,
-slow_cold, slow_hot and fast_hot and 47.8 deg at fast_hot and -20 C, and
-``int1_settle`` 0.0048, 0.0009, 0.0079 and 0.0100 % (0.0050, 0.0009,
-0.0087 and 0.0108 % in the CI run of ee48faa) and 0.0138 % at slow_hot and
-1.32 V (0.0150 %). The thermal noise entry at slow_hot reads -99.26 dBFS
-(-97.56 dBFS before) and the flicker entry -97.42 dBFS. The class-AB peak,
-the gain and the supply current do not depend on the load. The worst crossing, fast and cold at 1.32 V, is
-now a row of its own (``svma1_stability_cold``). The int1 cell grew from
-422.6 to 430.6 um in height.
+``int1_settling``). ``svma1_loop`` read 52.4, 59.7, 57.9 and 50.0 deg at
+typical, slow_cold, slow_hot and fast_hot and 47.8 deg at fast_hot and
+-20 C (``signoff sim`` before commit). In its clean-clone CI run every
+planted fault was caught, but the whole-modulator run with EN toggled at
+typical stopped with 'timestep too small' at 173.992 us, 23.4 ns after a
+rising CLK edge, the same point of the clock cycle as the stop of attempt 1.
+That run took 17,972 s of CPU.
+
+*Attempt 3, 1.41 pF* (18bda4b, 5.6 pF a side), kept. Its clean-clone CI
+run ended SIGNOFF PASS for both configurations, every whole-modulator run
+completed and all four planted faults were caught (``bias_diode_width`` on
+``model_sndr``, ``bias_diode_double`` on ``int1_settling``), in 14,861 s of
+CPU. In that run ``svma1_loop`` reads 50.4, 57.8, 56.1 and 48.0 deg at
+typical, slow_cold, slow_hot and fast_hot and 45.8 deg at fast_hot and
+-20 C (``svma1_stability_cold``, the worst crossing, now a row of its own);
+``svma2_loop`` reads 63.2 to 72.6 deg. ``int1_settle`` reads 0.0035,
+0.0009, 0.0136 and 0.0055 % (0.0050, 0.0009, 0.0087 and 0.0108 % in the CI
+run of ee48faa) and 0.0059 % at slow_hot and 1.32 V (0.0150 %), the drawn
+int1 0.0135 %, the thermal noise entry -98.77 dBFS (-97.56 dBFS) and the
+flicker entry -97.42 dBFS; the class-AB peak, the gain and the supply
+current are those of ee48faa. The int1 cell grew from 422.6 to 428.2 um in
+height. Both stops fell at the same point of the clock cycle, about 23.5 ns
+after a rising CLK edge; their cause was not examined.
 
 With ffsum on the switched copy of ``svma2_loop`` as well as on the
 small-signal copy, the operating point after the charge step was lost at
@@ -483,6 +496,9 @@ other runs shared the cores. The mismatch samples were not run ahead of the
 sign-off run. Attempt 3 of Section 2.7 used a similar grid with no limit
 between the windows and a looser ``reltol``, and one corner stopped, so a
 stop in a later run goes into this note with its corner.
+Two later stops came with larger loads across SVMA1's outputs (Section
+1.13): mismatch sample 4 at typical with 1.88 pF, and the run with EN toggled
+at typical with 1.64 pF, both about 23.5 ns after a rising CLK edge.
 
 2.14 Reset of Ci1 within one settling frame at slow_cold
 --------------------------------------------------------

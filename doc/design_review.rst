@@ -415,6 +415,6 @@ below. Status figures name their runs.
    * - E11
      - The loop bench read SVMA1's margin 10 deg high; 43.1 deg at fast_hot.
      - row
-     - Two-injection bench, real load; 3.3 pF across SVMA1's outputs.
+     - Two-injection bench, real load; 2.8 pF across SVMA1's outputs.
      - ``svma1_loop``, ``svma2_loop``, crossings.
-     - fixed: at least 47.8 deg (design notes, Section 1.13).
+     - fixed: at least 45.8 deg, CI run of 18bda4b (design notes, Section 1.13).

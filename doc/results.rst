@@ -3,7 +3,7 @@
 .. Result tables of one sign-off run, written by doc/results.py
 .. ------------------------------------------------------------------------------
 
-The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit ee48faa, 2026-12-25 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
+The tables below were written by ``doc/results.py`` from the clean-clone run of .ci/run on commit 18bda4b, 2026-12-25 (SIGNOFF PASS for both configurations). Each corner column holds the worst value at that corner, over the inputs that the row names, and the samples column the least and greatest of the mismatch samples. The status is signoff's own wording, which says 'on the schematic' wherever any cell of the bench was simulated from its schematic, and the netlist column names the cells that were simulated from their extraction.
 
 Modulator configuration
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -71,8 +71,17 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= 0.05 %
      - 
      - 
-     - 0.01496
+     - 0.005917
      - 
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
+   * - SVMA1 in its integrator loop, fast and cold at 1.32 V: least phase margin of the differential and common-mode loops
+     - >= 45 deg
+     - 
+     - 
+     - 
+     - 45.83
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
@@ -286,27 +295,27 @@ Verdict of the configuration in this run: SIGNOFF PASS.
    * - SVMA1 gain bench: operating point against the transient, largest difference
      - <= 5 mV
      - 0.3198
-     - 0.3934
-     - 0.3102
-     - 0.2296
-     - 
-     - extracted svma1, other cells schematic
-     - met on the schematic
-   * - SVMA1 loop bench: operating point against the transient, largest difference
-     - <= 5 mV
-     - 0.3198
-     - 0.3934
+     - 0.3933
      - 0.3102
      - 0.2295
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
+   * - SVMA1 loop bench: operating point against the transient, largest difference
+     - <= 5 mV
+     - 0.3186
+     - 0.3924
+     - 0.3043
+     - 0.2175
+     - 
+     - extracted int1_sc and svma1, other cells schematic
+     - met on the schematic
    * - SVMA2 loop bench: operating point against the transient, largest difference
      - <= 5 mV
-     - 0.1693
-     - 0.232
-     - 0.1998
-     - 0.1278
+     - 0.1672
+     - 0.2317
+     - 0.1871
+     - 0.105
      - 
      - schematic
      - met on the schematic
@@ -314,7 +323,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= -96 dBFS
      - 
      - 
-     - -97.56
+     - -98.77
      - 
      - 
      - extracted svma1, other cells schematic
@@ -323,35 +332,35 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - <= -96 dBFS
      - 
      - 
-     - -97.43
+     - -97.42
      - 
      - 
      - extracted svma1, other cells schematic
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone, 1 kHz band, worst corner
      - >= 76 dB
-     - 81.33
+     - 82.19
      - 82.16
-     - 81.62
-     - 80.8
+     - 81.54
+     - 81.42
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SFDR, -6 dBFS tone, worst corner
      - >= 80 dB
-     - 90.28
-     - 91.93
-     - 90.98
-     - 89.63
+     - 92.03
+     - 90.25
+     - 90.19
+     - 89.28
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - Model: SNDR, -6 dBFS tone (stretch goal)
      - >= 82 dB (stretch)
-     - 81.33
+     - 82.19
      - 82.16
-     - 81.62
-     - 80.8
+     - 81.54
+     - 81.42
      - 
      - extracted int1_sc and svma1, other cells schematic
      - missed on the schematic (stretch)
@@ -367,7 +376,7 @@ Verdict of the configuration in this run: SIGNOFF PASS.
    * - SVMA1 open-loop DC gain, lowest over differential outputs within +-0.3 V
      - >= 46 dB
      - 70.19
-     - 74.69
+     - 74.7
      - 62.2
      - 62.99
      - 
@@ -375,28 +384,28 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - met on the schematic
    * - First integrator: settling error of a full-scale step at the end of its phase, after waking from off
      - <= 0.05 %
-     - 0.004958
-     - 0.0008792
-     - 0.008704
-     - 0.01083
+     - 0.003542
+     - 0.0008917
+     - 0.01358
+     - 0.0055
      - 
      - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - SVMA1 in its integrator loop: least phase margin of the differential and common-mode loops
      - >= 45 deg
-     - 51.14
-     - 52.37
-     - 54.53
-     - 49.98
+     - 50.39
+     - 57.76
+     - 56.08
+     - 47.96
      - 
-     - extracted svma1, other cells schematic
+     - extracted int1_sc and svma1, other cells schematic
      - met on the schematic
    * - SVMA2 in its integrator loop: least phase margin of the differential and common-mode loops
      - >= 45 deg
-     - 73.02
-     - 74.23
-     - 75.59
-     - 71.68
+     - 67.13
+     - 67.62
+     - 72.62
+     - 63.23
      - 
      - schematic
      - met on the schematic
@@ -528,10 +537,10 @@ Verdict of the configuration in this run: SIGNOFF PASS.
      - Status
    * - Drawn first integrator, extracted: settling error of a full-scale step at the end of its phase, after waking from off
      - <= 0.05 %
-     - 0.00625
-     - 0.003642
-     - 0.009375
-     - 0.01333
+     - 0.005417
+     - 0.003271
+     - 0.01346
+     - 0.008875
      - 
      - extracted, whole cell
      - met

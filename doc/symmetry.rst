@@ -6,7 +6,7 @@
 Symmetry of the drawn first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables below were written by ``layout/symmetry.py`` (``make symmetry``) from Magic's extraction of ``int1`` (``signoff extract signoff/int1.toml int1``) as drawn at commit 6b0926c. Only wiring capacitance is counted, not that of the devices.
+The tables below were written by ``layout/symmetry.py`` (``make symmetry``) from Magic's extraction of ``int1`` (``signoff extract signoff/int1.toml int1``) as drawn at commit 18bda4b. Only wiring capacitance is counted, not that of the devices.
 
 Aims
 ^^^^
@@ -33,14 +33,14 @@ Each pair's figures in fF are listed below, with their difference in per cent of
 ==================  ==============  ======  ==============  ======  ==============  =======  =======
 Pair                Positive        fF      Negative        fF      Difference (%)  Aim (%)  Outcome
 ==================  ==============  ======  ==============  ======  ==============  =======  =======
-Virtual grounds     vgn             481.88  vgp             481.48  0.1             2        met
+Virtual grounds     vgn             481.58  vgp             481.18  0.1             2        met
 SVMA1 inputs to tp  vgn to xamp_tp  60.18   vgp to xamp_tp  60.36   0.3             2        met
 SVMA1 inputs to tn  vgn to xamp_tn  3.41    vgp to xamp_tn  3.41    0.0             2        met
 PMOS mirror gates   xamp_gpp        135.47  xamp_gpn        136.01  0.4             5        met
 NMOS mirror gates   xamp_gnp        162.41  xamp_gnn        162.95  0.3             5        met
 Cs1 top plates      xsc_rp          122.65  xsc_rn          122.55  0.1
 Cs1 bottom plates   xsc_lp          131.62  xsc_ln          131.53  0.1
-Outputs             OUTP            462.11  OUTN            461.89  0.0
+Outputs             OUTP            456.02  OUTN            455.81  0.0
 ==================  ==============  ======  ==============  ======  ==============  =======  =======
 
 Couplings between the halves
@@ -51,7 +51,7 @@ Every coupling above 0.1 fF from a net of the positive half to one of the negati
 =========  =========  =====
 Positive   Negative   fF
 =========  =========  =====
-OUTP       OUTN       57.81
+OUTP       OUTN       55.88
 xamp_gnp   xamp_gnn   34.12
 vgn        vgp        33.50
 xamp_gpp   xamp_gpn   26.12
@@ -166,8 +166,8 @@ The couplings that differ most from their mirror image are listed below, positiv
 ========  ========  ======  ===========  ===============
 Net       To        fF      Mirror (fF)  Difference (fF)
 ========  ========  ======  ===========  ===============
-vgn       VSS       287.71  287.07       +0.64
-OUTP      VSS       280.25  279.62       +0.63
+vgn       VSS       287.66  287.02       +0.64
+OUTP      VSS       279.46  278.84       +0.62
 vgn       xamp_tp   60.18   60.36        -0.18
 vgn       xamp_tpg  0.42    0.57         -0.14
 xamp_xpp  xamp_ypp  0.47    0.60         -0.14

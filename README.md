@@ -78,9 +78,8 @@ budget (`model/budget.py`, run with `make budget`).
 The datasheet (doc/datasheet.rst, Section 4) holds the figure of every row at
 each corner and over the mismatch samples, written by `doc/results.py` from
 one sign-off run and naming that run. In the clean-clone run of `.ci/run` on
-commit ee48faa both configurations ended SIGNOFF PASS, with the four
-planted faults caught (the run of 83be621, whose changes are records only,
-repeated every figure); the pending list holds the CI run's own CPU time
+commit 18bda4b both configurations ended SIGNOFF PASS, with the four
+planted faults caught; the pending list holds the CI run's own CPU time
 (below) and two aims of the class-AB repair, the peak current and the
 supply current (design notes, Section 1.9). Its main figures are listed below. The first integrator (`svma1` and
 `int1_sc`) is drawn by `layout/int1.py` and checked by DRC, LVS and
@@ -90,20 +89,21 @@ every other block from its schematic with estimated wire loads.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Model SNDR, -6 dBFS | at least 76 dB | 80.80 dB | fast_hot | model, characterised on the extracted first integrator |
-| Model SFDR, -6 dBFS | at least 80 dB | 89.63 dB | fast_hot | the same |
-| Model SNDR, stretch | at least 82 dB | 80.80 dB (met at slow_cold only: 81.33, 82.16, 81.62 and 80.80 dB at typical, slow_cold, slow_hot and fast_hot) | fast_hot | the same |
+| Model SNDR, -6 dBFS | at least 76 dB | 81.42 dB | fast_hot | model, characterised on the extracted first integrator |
+| Model SFDR, -6 dBFS | at least 80 dB | 89.28 dB | fast_hot | the same |
+| Model SNDR, stretch | at least 82 dB | 81.42 dB (met at typical and slow_cold only: 82.19, 82.16, 81.54 and 81.42 dB at typical, slow_cold, slow_hot and fast_hot) | fast_hot | the same |
 | Model against transistors, DC mean | at most 0.01 FS | 0 FS (both means equal at -0.5, 0 and +0.5 FS) | typical | extracted svma1 and int1_sc |
 | SVMA1 open-loop DC gain over +-0.3 V | at least 46 dB | 62.20 dB | slow_hot | extracted svma1 |
-| First integrator settling (leaves) | at most 0.05 % | 0.0108 % | fast_hot | extracted svma1 and int1_sc |
-| First integrator settling, slow_hot at 1.32 V (own row) | at most 0.05 % | 0.0150 % | slow_hot, 1.32 V | the same |
-| First integrator settling (drawn int1) | at most 0.05 % | 0.0133 % | fast_hot | extracted int1 |
-| SVMA1 and SVMA2 loop phase margin | at least 45 deg | 49.98 deg | fast_hot (SVMA1) | extracted svma1 |
+| First integrator settling (leaves) | at most 0.05 % | 0.0136 % | slow_hot | extracted svma1 and int1_sc |
+| First integrator settling, slow_hot at 1.32 V (own row) | at most 0.05 % | 0.0059 % | slow_hot, 1.32 V | the same |
+| First integrator settling (drawn int1) | at most 0.05 % | 0.0135 % | fast_hot | extracted int1 |
+| SVMA1 and SVMA2 loop phase margin | at least 45 deg | 47.96 deg | fast_hot (SVMA1) | extracted svma1 and int1_sc |
+| SVMA1 loop phase margin, fast_hot at -20 C (own row) | at least 45 deg | 45.83 deg | fast_hot, -20 C | the same |
 | SVMA1 and SVMA2 class-AB peak over the tail (own rows) | at least 1.3 | 1.428 and 1.468 | slow_hot, slow_cold | extracted svma1, schematic svma2 |
 | Bitstream mean error, +0.5 FS, four corners and 16 samples | at most 0.02 FS | 0.0019 FS | mismatch samples | extracted svma1 and int1_sc |
 | Bitstream mean error, -0.5, 0, +0.5 FS | at most 0.02 FS | 0 FS | typical | the same |
 | Supply current, 0 FS | at most 25 uA | 16.06 uA | typical | the same |
-| SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -97.56 and -97.43 dBFS | slow_hot | extracted svma1 |
+| SVMA1 noise at the input, thermal and flicker | at most -96 dBFS | -98.77 and -97.42 dBFS | slow_hot | extracted svma1 |
 | Decimator droop at 1 kHz | at most 0.7 dB | 0.6726 dB | RTL | RTL |
 | Decimator setup and hold slack, 5 % derate | at least 0 ns | 1,850 and 0.125 ns | slow, fast | routed |
 
@@ -123,12 +123,12 @@ The other parts are listed below with where they live.
 
 The model's SNDR against tone level at slow_hot is in doc/sndr_sweep.rst
 (`make sweep`), 82.0 dB at -6 dBFS in that run. The crossings are in doc/crossings.rst
-(`make crossings` on the tree of 6b0926c), with no case open. The first
+(`make crossings` on the tree of 18bda4b), with no case open. The first
 integrator's settling at slow_hot and 1.32 V, which missed at 0.072 % before
-SVMA1's PMOS source was held while off, reads 0.0150 % and is now a row.
+SVMA1's PMOS source was held while off, reads 0.0059 % and is now a row.
 
 Both SVMAs are class-AB amplifiers. With the outputs held at VCM, their peak
-output current in the CI run of ee48faa is 1.43 to 1.49 (SVMA1) and 1.47 to
+output current in the CI run of 18bda4b is 1.43 to 1.49 (SVMA1) and 1.47 to
 1.48 (SVMA2) times the tail that feeds the mirror, within 5 % of eq. 3.48 of
 the thesis cited in the datasheet for kz = kb = 1, against 0.57 to 0.71
 before the repair. The curve is in datasheet Section 4
@@ -161,13 +161,16 @@ The CPU time of the whole clean-clone run of `.ci/run` is given below.
 | f310196 (records only since 73e310b) | SIGNOFF PASS, both configurations | 15,947 s (15,885 s user, 63 s system) | 2,724 s |
 | ee48faa (class-AB repair, symmetric first integrator) | SIGNOFF PASS, both configurations | 16,425 s (16,367 s user, 59 s system) | 3,257 s |
 | 83be621 (records only since ee48faa) | SIGNOFF PASS, both configurations | 16,622 s (16,560 s user, 62 s system) | 2,921 s |
+| 5f87082 (loop benches with two injections, 1.88 pF across SVMA1's outputs, and records) | SIGNOFF FAIL, modulator: one whole-modulator run stopped, one planted fault not judged | 17,960 s (17,883 s user, 77 s system) | 2,937 s |
+| df77de9 (1.64 pF) | SIGNOFF FAIL, modulator: one whole-modulator run stopped | 17,972 s (17,895 s user, 77 s system) | 2,695 s |
+| 18bda4b (1.41 pF) | SIGNOFF PASS, both configurations | 14,861 s (14,802 s user, 59 s system) | 2,526 s |
 
 The figures were measured with `/usr/bin/time` while other runs shared the
 cores: in the run of 0213e61, 9 to 14 other ngspice runs; in the run of
 73e310b, 8 to 14 other ngspice runs, for its last 24 minutes at the lowest
 priority of their scheduling groups; the run of f310196 had the machine to
 itself, that of ee48faa shared it with the two one-thread sine runs of
-`make loopfit`, and that of 83be621 had it to itself. An earlier clean-clone run of
+`make loopfit`, and those of 83be621, 5f87082, df77de9 and 18bda4b had it to themselves. An earlier clean-clone run of
 73e310b beside about 11 other runs at the same priority failed the first
 integrator's configuration when `int1_settle` passed its 30-minute time-out,
 and was stopped. The runs up to 4344379 were made on the machine of that
@@ -188,7 +191,7 @@ planted faults, the decimator's flow and the first integrator's own
 configuration took the rest. The aim of 180 s for one run is missed, and so are
 the aims of 8,000 s of CPU and 30 minutes for the whole CI run and its
 limit of 12,000 s, which stands in `signoff/pending` with the figure of
-83be621. The
+18bda4b. The
 cause of the run time, a Newton runaway in the kit's PSP model at clock
 events, is in the design notes, Section 2.7, and the step control that
 confines the grid to those events, with its nine recorded attempts, in
