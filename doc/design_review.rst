@@ -304,7 +304,9 @@ below. Status figures name their runs.
        12,000 s, which stands in
        ``signoff/pending`` (README, Section 4; design notes, Section 2.15);
        the clean-clone CI run of 83be621, after the class-AB repair, took
-       16,622 s with the machine otherwise idle
+       16,622 s with the machine otherwise idle, and that of 18bda4b, after
+       the loop-margin repair, 14,861 s, and ``make cputime`` on 6bde90d
+       read 345 to 406 s a run
    * - E5
      - The clock generator's bench stops with 'timestep too small' at ss MOS
        with bcs passives.

@@ -148,6 +148,7 @@ each step control that the deck has had.
 | `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, clean clone of commit 0213e61) | grid confined to the clock events, 100 ns limit, `reltol=1e-3 trtol=3` | 346, 378, 366 and 388 s |
 | `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, clean clone of commit 73e310b, beside about 20 other runs) | grid confined to the clock events, 100 ns limit, `reltol=1e-3 trtol=1` | 395, 427, 449 and 438 s |
 | `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, tree of commit 54bae7d after the class-AB repair, machine otherwise idle) | the same | 463, 514, 441 and 428 s |
+| `modulator_dc`, +0.5 FS, typical, slow_cold, slow_hot and fast_hot (`make cputime`, tree of commit 6bde90d after the loop-margin repair, machine otherwise idle) | the same | 388, 406, 386 and 345 s |
 
 The CPU time of the whole clean-clone run of `.ci/run` is given below.
 
